@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# Makefile  Views, benches and checks of the sensor pair
+# ---------------------------------------------------------------------------
+
+BUILD    ?= build
+CONFIG   := signoff/tbics.toml
+CORNER   ?= tt_1v80_27c
+FIXTURE_CELLS := dfxtp_1 nand2_1 nor2_1 inv_2 a21oi_1 mux2_1 xnor2_1 clkbuf_4 inv_1
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PDK_ROOT
+
+.PHONY: all views tools fixture fixture-check detect thresholds test script-test \
+        signoff pending clean
+
+all: views detect
+
+include mk/cosim.mk
+
+# ---------------------------------------------------------------------------
+# Tools and kit
+# ---------------------------------------------------------------------------
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@for tool in ngspice magic tclsh verilator iverilog yosys signoff; do \
+		command -v $$tool >/dev/null 2>&1 || { echo "$$tool is not installed or not on PATH" >&2; exit 1; }; \
+	done
+
+views: tools cosim fixture-check
+
+# ---------------------------------------------------------------------------
+# Monitored-block fixture
+# ---------------------------------------------------------------------------
+
+# The committed fixture is rebuilt from the kit's layouts and must match.
+$(BUILD)/fixture/monitored_block.sp: benches/include/extract_cells.tcl benches/include/make_block.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf $(BUILD)/fixture
+	mkdir -p $(BUILD)/fixture/cells
+	FIXTURE_OUT=$(abspath $(BUILD)/fixture/cells) FIXTURE_CELLS="$(FIXTURE_CELLS)" \
+		magic -dnull -noconsole -rcfile $(MAGICRC) benches/include/extract_cells.tcl \
+		> $(BUILD)/fixture/extract.log 2>&1 || { cat $(BUILD)/fixture/extract.log; exit 1; }
+	tclsh benches/include/make_block.tcl $(BUILD)/fixture/cells $(BUILD)/fixture
+
+fixture: $(BUILD)/fixture/monitored_block.sp
+	cp $(BUILD)/fixture/monitored_block.sp $(BUILD)/fixture/block_cells.sp benches/include/
+
+fixture-check: $(BUILD)/fixture/monitored_block.sp
+	@for file in monitored_block.sp block_cells.sp; do \
+		cmp -s $(BUILD)/fixture/$$file benches/include/$$file || \
+		{ echo "benches/include/$$file differs from the one rebuilt in $(BUILD)/fixture: run make fixture" >&2; exit 1; }; \
+	done
+	@echo "fixture matches its rebuild"
+
+# ---------------------------------------------------------------------------
+# Benches while designing
+# ---------------------------------------------------------------------------
+
+detect: views
+	signoff sim $(CONFIG) detect --corner $(CORNER)
+
+# Trip point at every code, outside CI
+thresholds: tools
+	mkdir -p $(BUILD)/thresholds
+	tclsh scripts/run_deck.tcl benches/thresholds.sp $(CORNER) $(BUILD)/thresholds
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+script-test:
+	tclsh tests/run_tests.tcl
+
+test: views logic-test synth-check script-test signoff
+
+signoff:
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

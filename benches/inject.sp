@@ -1,0 +1,199 @@
+Test charge injector bench
+* ----------------------------------------------------------------------------
+* inject.sp  One test pulse into each well
+* ----------------------------------------------------------------------------
+
+.include include/monitored_block.sp
+.include include/trim_harness.sp
+.include ../spice/tbics.sp
+
+.param vdd           = 1.8
+.param t_test        = 12u
+.param clock_stop    = 25u
+.param clock_restart = 39u
+.param bisect        = 0
+.param code_n        = 1
+.param code_p        = 1
+
+.include include/search_bench.sp
+
+xblock   vdd_aux 0 well_n well_p ndrain pdrain monitored_block
+
+* ----------------------------------------------------------------------------
+* Test pulses
+* ----------------------------------------------------------------------------
+
+* one pulse into each well after the search, a clear between them
+vinj_n   pulse_n 0  pulse(0 {vdd} 30u 100p 100p 1u 100u)
+rinj_n   pulse_n inj_n 1k
+vinj_p   pulse_p 0  pulse(0 {vdd} 50u 100p 100p 1u 100u)
+rinj_p   pulse_p inj_p 1k
+vclear   clear 0  pwl(0 0 40u 0 40.0001u {vdd} 40.1u {vdd} 40.1001u 0)
+
+* ----------------------------------------------------------------------------
+* MIM replicas
+* ----------------------------------------------------------------------------
+
+* Same plate as the injectors, driven by a 1 V/us ramp. The current in nA
+* reads directly as the capacitance in fF.
+Vramp_n  ramp_n  0  PWL(0 0 2u 2)
+Vmeter_n ramp_n  plate_n  0
+XMim_n   plate_n  0  sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25
+Vramp_p  ramp_p  0  PWL(0 0 2u 2)
+Vmeter_p ramp_p  plate_p  0
+XMim_p   plate_p  0  sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25
+
+* ----------------------------------------------------------------------------
+* Run and measure
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(vdd) v(well_n) v(well_p) v(det_n) v(det_p) v(done) i(vmeter_n) i(vmeter_p)
++ v(xtop.xinject_n.drive) v(xtop.xinject_n.plate) v(xtop.xinject_p.drive) v(xtop.xinject_p.plate)
+tran 10n 60u 0 50n
+rusage time
+
+let mim_n  = v(xtop.xinject_n.drive) - v(xtop.xinject_n.plate)
+let mim_p  = v(xtop.xinject_p.drive) - v(xtop.xinject_p.plate)
+let edge_n = 30u
+let edge_p = 50u
+
+let ran       = 1
+
+* supply and MIM value
+let supply = -1
+meas tran supply find v(vdd) at=28u
+let ramp_high = 0.9 * supply
+let ramp_low  = 0.1 * supply
+
+foreach side n p
+  let mim_{$side}_ff = -1
+  meas tran mim_{$side}_ff find i(vmeter_{$side}) at=1u
+  let mim_value = mim_{$side}_ff
+  if mim_value <= 0
+    let ran = 0
+  end
+  let mim_{$side}_ff = mim_{$side}_ff * 1e9
+end
+
+* charge through each MIM on the rising edge
+foreach side n p
+  let rise   = edge_{$side}
+  let before = rise - 1n
+  let after  = rise + 2n
+  let v_before = -10
+  let v_after  = -10
+  meas tran v_before find mim_{$side} at=$&before
+  meas tran v_after  find mim_{$side} at=$&after
+  if v_before < -5 | v_after < -5
+    let ran = 0
+  end
+  let charge_{$side} = abs(v_after - v_before) * mim_{$side}_ff
+end
+
+* wells around each edge
+let limit_rise_n = edge_n + 900n
+let limit_fall_n = edge_n + 9.5u
+let edge_fall_n  = edge_n + 1u
+let base_rise_n  = edge_n - 10n
+let base_fall_n  = edge_fall_n - 10n
+let limit_rise_p = edge_p + 900n
+let limit_fall_p = edge_p + 9.5u
+let edge_fall_p  = edge_p + 1u
+let base_rise_p  = edge_p - 10n
+let base_fall_p  = edge_fall_p - 10n
+
+let own_base_n = -10
+let own_peak_n = -10
+let base_n1 = -10
+let base_n2 = -10
+let low_n1  = -10
+let low_n2  = -10
+meas tran own_base_n find v(well_n) at=$&base_rise_n
+meas tran own_peak_n max  v(well_n) from=$&edge_n to=$&limit_rise_n
+meas tran base_n1 find v(well_p) at=$&base_rise_n
+meas tran low_n1  min  v(well_p) from=$&edge_n to=$&limit_rise_n
+meas tran base_n2 find v(well_p) at=$&base_fall_n
+meas tran low_n2  min  v(well_p) from=$&edge_fall_n to=$&limit_fall_n
+
+let own_base_p = -10
+let own_peak_p = -10
+let base_p1 = -10
+let base_p2 = -10
+let high_p1 = -10
+let high_p2 = -10
+meas tran own_base_p find v(well_p) at=$&base_rise_p
+meas tran own_peak_p min  v(well_p) from=$&edge_p to=$&limit_rise_p
+meas tran base_p1 find v(well_n) at=$&base_rise_p
+meas tran high_p1 max  v(well_n) from=$&edge_p to=$&limit_rise_p
+meas tran base_p2 find v(well_n) at=$&base_fall_p
+meas tran high_p2 max  v(well_n) from=$&edge_fall_p to=$&limit_fall_p
+
+foreach value own_base_n own_peak_n base_n1 base_n2 low_n1 low_n2 own_base_p own_peak_p base_p1 base_p2 high_p1 high_p2
+  if $value < -5
+    let ran = 0
+  end
+end
+
+* return ramp of each drive, 90 to 10 % of the swing
+let fall_n90 = -1
+let fall_n10 = -1
+let rise_p10 = -1
+let rise_p90 = -1
+meas tran fall_n90 when v(xtop.xinject_n.drive)=$&ramp_high fall=1 from=$&edge_fall_n
+meas tran fall_n10 when v(xtop.xinject_n.drive)=$&ramp_low  fall=1 from=$&edge_fall_n
+meas tran rise_p10 when v(xtop.xinject_p.drive)=$&ramp_low  rise=1 from=$&edge_fall_p
+meas tran rise_p90 when v(xtop.xinject_p.drive)=$&ramp_high rise=1 from=$&edge_fall_p
+if fall_n90 < 0 | fall_n10 < 0 | rise_p10 < 0 | rise_p90 < 0
+  let ran = 0
+end
+
+* figures, other well in its own sensor's detect direction
+let n_well_mv       = (own_peak_n - own_base_n) * 1e3
+let p_well_mv       = (own_base_p - own_peak_p) * 1e3
+let n_other_rise_mv = (base_n1 - low_n1) * 1e3
+let n_other_fall_mv = (base_n2 - low_n2) * 1e3
+let p_other_rise_mv = (high_p1 - base_p1) * 1e3
+let p_other_fall_mv = (high_p2 - base_p2) * 1e3
+let n_ramp_us       = (fall_n10 - fall_n90) * 1e6
+let p_ramp_us       = (rise_p90 - rise_p10) * 1e6
+
+* flags, with the searched codes: the own sensor should flag, the other never
+let half = supply / 2
+meas tran searched find v(done) at=29u
+meas tran det_n_idle max v(det_n) from=29u to=29.99u
+meas tran det_p_idle max v(det_p) from=29u to=29.99u
+meas tran det_n_own max v(det_n) from=30u to=30.01u
+meas tran det_p_during_n max v(det_p) from=30u to=39.9u
+meas tran det_p_own max v(det_p) from=50u to=50.01u
+meas tran det_n_during_p max v(det_n) from=50u to=59.9u
+let armed = (searched gt half) * (det_n_idle lt half) * (det_p_idle lt half)
+let n_own_flag = armed * (det_n_own gt half)
+let p_own_flag = armed * (det_p_own gt half)
+let n_other_clear = armed * (det_p_during_n lt half)
+let p_other_clear = armed * (det_n_during_p lt half)
+
+if ran = 1
+  echo "n_mim_ff = $&mim_n_ff"
+  echo "p_mim_ff = $&mim_p_ff"
+  echo "n_charge_fc = $&charge_n"
+  echo "p_charge_fc = $&charge_p"
+  echo "n_well_mv = $&n_well_mv"
+  echo "p_well_mv = $&p_well_mv"
+  echo "n_other_rise_mv = $&n_other_rise_mv"
+  echo "n_other_fall_mv = $&n_other_fall_mv"
+  echo "p_other_rise_mv = $&p_other_rise_mv"
+  echo "p_other_fall_mv = $&p_other_fall_mv"
+  echo "n_ramp_us = $&n_ramp_us"
+  echo "p_ramp_us = $&p_ramp_us"
+  echo "n_own_flag = $&n_own_flag"
+  echo "p_own_flag = $&p_own_flag"
+  echo "n_other_clear = $&n_other_clear"
+  echo "p_other_clear = $&p_other_clear"
+else
+  echo "inject bench: a measurement failed, no figures printed"
+end
+.endc
+
+.end

@@ -1,0 +1,114 @@
+================================
+TBICS Design Review Findings
+================================
+
+1 Scope
+=======
+
+The plan of the sensor pair was reviewed before design work by reviewers who
+had only the requirements and the plan. Each finding below was worked through
+as a concrete failing case. A second set of cases (C1 to C3) was found later by
+reading the plan against the specification. The table gives the fix and the
+testbench or run that covers each finding. Items whose covering run is not
+built yet are listed in ``signoff/pending``.
+
+2 Findings
+==========
+
+The findings, their severity, the fix and the covering run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - 32 aligned flip-flops put 9 to 20 fC on the p-well, a 10 to 34 mV
+       step against a threshold of a few mV.
+     - serious
+     - Locked hold row uses a 32-bit LFSR workload with NAND fanout. Aligned
+       switching is characterised apart. Aggressor cells carry extracted
+       junctions.
+     - ``hold`` bench at every corner, printing the peak well step at the
+       clock edges. The aligned-flip-flop sweep is not built (pending).
+   * - R2
+     - A trim that scales a weak-inversion current gives logarithmic steps,
+       too small near 1111 and too large near 0001.
+     - serious
+     - Trim units drive a fixed res_high_po resistor under the replica, so
+       each unit shifts the trip point by the same voltage.
+     - ``make thresholds`` (trip point at all 15 codes, outside CI, recorded
+       in the design notes). Hold on mismatch samples at the window ends is
+       not built (pending).
+   * - R3
+     - At ss and 105 C, node A and the overdrive left too little current
+       for a 2 ns decision.
+     - serious
+     - Cascode isolates node A, a clamp holds A near the next stage's
+       switching point, thresholds are referred to the sense gate.
+     - ``detect`` bench at every corner, printing latency and node A slew.
+       The ss, 105 C crossing is not run yet (pending).
+   * - R4
+     - The injector's fast return edge moves the other well by about 29 mV
+       in its detect direction and sets the other flag.
+     - serious
+     - The return edge of each injector is a current-limited ramp of more
+       than 3 us from a bias mirror.
+     - ``inject`` bench at every corner, printing whether the other flag
+       stayed clear on both edges.
+   * - R5
+     - A 3.6 um MIM plate injects about 50 fC, outside 32 to 48 fC.
+     - serious
+     - 3.25 um plate (23 fF). The crossings of high capacitance at 1.98 V and
+       low capacitance at 1.62 V still miss with a drive from VDD.
+     - ``inject`` bench at the three corners, printing the MIM value. The
+       crossings were run outside CI (52.6 and 30.9 fC) and are listed.
+   * - R6
+     - The AC-coupled sense gate is still settling when the search runs, so
+       a part lands one code too sensitive.
+     - serious
+     - Every latch reset closes the restore switch from the sense gate to
+       its replica. Benches start from a supply ramp and strike at least
+       60 us after the search.
+     - ``detect`` bench prints the sense gate offset from its replica at the
+       end of the search and before the strike. The power-up search with
+       TEST 2 us after the bias starts is not built (pending).
+   * - R7
+     - 600 um2 of sensors is 31 % of a 1952 um2 block.
+     - minor
+     - Goal of 600 um2, ceiling of 800 um2.
+     - Layout script's bounding box (layout not drawn yet, pending).
+   * - R8
+     - No fault shown in the CPU estimate.
+     - minor
+     - None needed.
+     - Every bench prints its CPU time; CI prints its wall time.
+   * - C1
+     - After reset the sense gate has no DC path, so leakage drifts it by
+       tens of mV over milliseconds and blinds the sensor or sets a flag.
+     - serious
+     - A permanent keeper biased at a small current ties the gate to its
+       replica with a time constant of microseconds.
+     - Recovery from +30 and -30 mV at -40 C and 105 C was simulated (1/e
+       times 1.7 to 3.3 us). The ``detect`` bench prints the gate offset
+       60 us after the search (row ``gate_offset_n`` and ``gate_offset_p``).
+   * - C2
+     - The trim code returns to 0001 at every reset and no port reloads it,
+       so a shipped part runs seven steps less sensitive than tested.
+     - serious
+     - The trim search has stored-code inputs and a load strobe. Loading
+       applies both codes and resets both latches.
+     - Logic testbench (load, then detection with the loaded code). The
+       ``detect`` bench loads the searched codes for its charge bisection.
+   * - C3
+     - A clear soon after a large strike restores the sense gate while the
+       well is still displaced, so the next 50 fC strike is missed.
+     - serious
+     - Clear holds both latch resets for 25 cycles (500 ns), five times the
+       longest well-tie time constant.
+     - ``detect`` bench: 150 fC, a prompt clear, then 50 fC on each well
+       (rows ``redetect_n`` and ``redetect_p``).
