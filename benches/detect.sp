@@ -5,6 +5,7 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 
 .include include/monitored_block.sp
 .include include/trim_harness.sp
+.include include/strike.sp
 .include ../spice/tbics.sp
 
 .param vdd       = 1.8
@@ -12,8 +13,6 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 .param q_n       = 50f
 .param q_p       = 50f
 .param q_large   = 150f
-.param tau_rise  = 5p
-.param tau_fall  = 150p
 .param t_test    = 12u
 .param t_n       = 85u
 .param t_p       = 88u
@@ -47,13 +46,13 @@ vclear   clear 0  pwl(0 0
 * ----------------------------------------------------------------------------
 
 * An N strike flows from an off NMOS drain into the p-well, a P strike from
-* the n-well into an off PMOS drain. I0 = Q/(tau_fall - tau_rise).
-istrike_n   ndrain well_n  exp(0 {q_n/(tau_fall-tau_rise)} {t_n} {tau_rise} {t_n} {tau_fall})
-istrike_p   well_p pdrain  exp(0 {q_p/(tau_fall-tau_rise)} {t_p} {tau_rise} {t_p} {tau_fall})
-ilarge_n    ndrain well_n  exp(0 {q_large/(tau_fall-tau_rise)} {t_n_large} {tau_rise} {t_n_large} {tau_fall})
-irepeat_n   ndrain well_n  exp(0 {q_strike/(tau_fall-tau_rise)} {t_n_large+1u} {tau_rise} {t_n_large+1u} {tau_fall})
-ilarge_p    well_p pdrain  exp(0 {q_large/(tau_fall-tau_rise)} {t_p_large} {tau_rise} {t_p_large} {tau_fall})
-irepeat_p   well_p pdrain  exp(0 {q_strike/(tau_fall-tau_rise)} {t_p_large+1u} {tau_rise} {t_p_large+1u} {tau_fall})
+* the n-well into an off PMOS drain.
+xstrike_n   ndrain well_n  strike q={q_n}     time={t_n}
+xstrike_p   well_p pdrain  strike q={q_p}     time={t_p}
+xlarge_n    ndrain well_n  strike q={q_large} time={t_n_large}
+xrepeat_n   ndrain well_n  strike q={q_strike} time={t_n_large+1u}
+xlarge_p    well_p pdrain  strike q={q_large} time={t_p_large}
+xrepeat_p   well_p pdrain  strike q={q_strike} time={t_p_large+1u}
 
 * ----------------------------------------------------------------------------
 * Run and measure
@@ -144,14 +143,16 @@ echo "p_redetect_after_clear = $&p_repeat"
 
 * latency from the peak of the strike current to the flag at VDD/2
 let peak = 5p * 150p / 145p * ln(30)
+let t_det_n = -1
+let t_det_p = -1
 meas tran t_det_n when v(det_n)=$&half rise=1 from=85u
 meas tran t_det_p when v(det_p)=$&half rise=1 from=88u
 let n_latency_ns = 999
 let p_latency_ns = 999
-if n_detect
+if n_detect * (t_det_n gt 0)
   let n_latency_ns = (t_det_n - 85u - peak) * 1e9
 end
-if p_detect
+if p_detect * (t_det_p gt 0)
   let p_latency_ns = (t_det_p - 88u - peak) * 1e9
 end
 echo "n_latency_ns = $&n_latency_ns"
@@ -162,12 +163,18 @@ meas tran a_n_idle find v(xtop.xsense_n.a) at=84.999u
 meas tran a_p_idle find v(xtop.xsense_p.a) at=87.999u
 let a_n_half = a_n_idle / 2
 let a_p_half = (supply + a_p_idle) / 2
-meas tran t_a_n when v(xtop.xsense_n.a)=$&a_n_half fall=1 from=85u
-meas tran t_a_p when v(xtop.xsense_p.a)=$&a_p_half rise=1 from=88u
-let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - 85u - peak) * 1e9)
-let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - 88u - peak) * 1e9)
-echo "n_node_a_slew_v_per_ns = $&n_node_a_slew_v_per_ns"
-echo "p_node_a_slew_v_per_ns = $&p_node_a_slew_v_per_ns"
+let t_a_n = -1
+let t_a_p = -1
+meas tran t_a_n when v(xtop.xsense_n.a)=$&a_n_half fall=1 from=85u to=85.01u
+meas tran t_a_p when v(xtop.xsense_p.a)=$&a_p_half rise=1 from=88u to=88.01u
+if t_a_n gt 0
+  let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - 85u - peak) * 1e9)
+  echo "n_node_a_slew_v_per_ns = $&n_node_a_slew_v_per_ns"
+end
+if t_a_p gt 0
+  let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - 88u - peak) * 1e9)
+  echo "p_node_a_slew_v_per_ns = $&p_node_a_slew_v_per_ns"
+end
 * ----------------------------------------------------------------------------
 * Charge bisection with the searched codes, loaded without a search
 * ----------------------------------------------------------------------------

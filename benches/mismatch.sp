@@ -5,6 +5,7 @@ Mismatch bench: trim search and one 50 fC strike per well
 
 .include include/monitored_block.sp
 .include include/trim_harness.sp
+.include include/strike.sp
 .include ../spice/tbics.sp
 
 .param mc_mm_switch  = 1
@@ -24,8 +25,8 @@ rinj_n   inj_n 0 1k
 rinj_p   inj_p 0 1k
 vclear   clear 0  pwl(0 0 86u 0 86.0001u {vdd} 86.1u {vdd} 86.1001u 0)
 
-istrike_n  ndrain well_n  exp(0 {q_strike/145p} 85u 5p 85u 150p)
-istrike_p  well_p pdrain  exp(0 {q_strike/145p} 88u 5p 88u 150p)
+xstrike_n  ndrain well_n  strike q={q_strike} time=85u
+xstrike_p  well_p pdrain  strike q={q_strike} time=88u
 
 .control
 set num_threads=1

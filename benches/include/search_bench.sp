@@ -27,15 +27,15 @@ xtop    vdd 0 well_n well_p trim_n3 trim_n2 trim_n1 trim_n0 trim_p3 trim_p2 trim
 * Trim search
 * ----------------------------------------------------------------------------
 
-xsearch vdd_aux 0 clk rstn test clear load cn3 cn2 cn1 cn0 cp3 cp2 cp1 cp0 det_n det_p
+xsearch vdd_aux 0 clock_on rstn test clear load cn3 cn2 cn1 cn0 cp3 cp2 cp1 cp0 det_n det_p
 +       trim_n3 trim_n2 trim_n1 trim_n0 trim_p3 trim_p2 trim_p1 trim_p0 rst_n rst_p
 +       busy done defective_n defective_p trim_harness
 
-* 50 MHz, stopped while the pair waits
-vclock   clock_free 0  pulse(0 {vdd} 1.5u 100p 100p 9.9n 20n)
-vgate    clock_gate 0  pwl(0 0 1.4u 0 1.41u 1 {clock_stop} 1 {clock_stop+10n} 0
-+                          {clock_restart} 0 {clock_restart+10n} 1)
-bclock   clk 0  v = v(clock_free) * v(clock_gate)
+* System clock, stopped while the pair waits. It runs from the start, so that
+* the logic's first edge under reset replaces the model's all-zero start-up
+* codes with 0001 within 20 ns.
+vclock   clock_on 0  pwl(0 {vdd} {clock_stop} {vdd} {clock_stop+10n} 0
++                        {clock_restart} 0 {clock_restart+10n} {vdd})
 vreset   rstn 0  pwl(0 0 2u 0 2.1u {vdd})
 
 * A search starts on test, or a stored code is applied on load.
