@@ -4,6 +4,35 @@
 # ----------------------------------------------------------------------------
 # tclsh scripts/run_deck.tcl DECK CORNER FOLDER
 
+# ----------------------------------------------------------------------------
+# Procedures
+# ----------------------------------------------------------------------------
+
+# Figures printed as "name = number" in an ngspice log, in order
+proc log_figures {path} {
+    if {![file readable $path]} {
+        error "run_deck: cannot read the log $path"
+    }
+    set input [open $path]
+    set text [read $input]
+    close $input
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$} $line -> name value]} {
+            lappend figures $name $value
+        }
+    }
+    if {[llength $figures] == 0} {
+        error "run_deck: no figure printed in $path"
+    }
+    return $figures
+}
+
+# The procedures alone are loaded when the script is sourced by a test.
+if {[info script] ne $::argv0} {
+    return
+}
+
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER"
     exit 2
@@ -72,16 +101,10 @@ if {[catch {exec ngspice -b $folder/run.sp > $log 2>@1} message]} {
     puts stderr "run_deck: ngspice failed, see $log"
     exit 1
 }
-set lines [split [read [set input [open $log]]] \n]
-close $input
-set figures 0
-foreach line $lines {
-    if {[regexp {^\w+ = \S+$} $line]} {
-        puts $line
-        incr figures
-    }
-}
-if {$figures == 0} {
-    puts stderr "run_deck: no figure printed, see $log"
+if {[catch {log_figures $log} figures]} {
+    puts stderr $figures
     exit 1
+}
+foreach {name value} $figures {
+    puts "$name = $value"
 }
