@@ -4,23 +4,22 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Supply and bias stand-in
+* Supply and bias
 * ---------------------------------------------------------------------------
 
 vdd     vdd 0 {vdd}
 vhalf   half 0 {vdd/2}
-* 200 nA at 27 C, scaled with absolute temperature and with 1/R of a kit resistor like the beta-multiplier
-xrref   rref 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
-vrref   vdd rref 0
-bbn     0 bias_n i = 200n * (temper + 273.15) / 300.15 * i(vrref) * 100.45k / {vdd}
-bbp     bias_p 0 i = 200n * (temper + 273.15) / 300.15 * i(vrref) * 100.45k / {vdd}
+xbias   vdd 0 bias_n bias_p bias
+* bias lines as routed in the top level
+cbias_n bias_n 0 8f
+cbias_p bias_p 0 8f
 
 * ---------------------------------------------------------------------------
 * Trim code and reset
 * ---------------------------------------------------------------------------
 
-* Codes 1111 down to 0001, one segment each. Every segment starts at 0001 and applies its code 20 ns after
-* reset, which leaves the floating gate below the new replica level, so negative trip points can be crossed.
+* Codes 1111 down to 0001, one segment each. The code is applied 20 ns after the reset ends, when the
+* well already sits at the low end of its ramp, so negative trip points can be crossed.
 vtrim3  trim3 0 pwl(0 0 0.1n 0 1520n 0 1520.1n {vdd} 6720n {vdd} 6720.1n 0 8240n 0 8240.1n {vdd} 13440n {vdd} 13440.1n 0 14960n 0 14960.1n {vdd} 20160n {vdd} 20160.1n 0 21680n 0 21680.1n {vdd} 26880n {vdd} 26880.1n 0 28400n 0 28400.1n {vdd} 33600n {vdd} 33600.1n 0 35120n 0 35120.1n {vdd} 40320n {vdd} 40320.1n 0 41840n 0 41840.1n {vdd} 47040n {vdd} 47040.1n 0 48560n 0 48560.1n {vdd} 53760n {vdd} 53760.1n 0 55280n 0 55280.1n 0 60480n 0 60480.1n 0 62000n 0 62000.1n 0 67200n 0 67200.1n 0 68720n 0 68720.1n 0 73920n 0 73920.1n 0 75440n 0 75440.1n 0 80640n 0 80640.1n 0 82160n 0 82160.1n 0 87360n 0 87360.1n 0 88880n 0 88880.1n 0 94080n 0 94080.1n 0 95600n 0 95600.1n 0 100800n 0)
 vtrim2  trim2 0 pwl(0 0 0.1n 0 1520n 0 1520.1n {vdd} 6720n {vdd} 6720.1n 0 8240n 0 8240.1n {vdd} 13440n {vdd} 13440.1n 0 14960n 0 14960.1n {vdd} 20160n {vdd} 20160.1n 0 21680n 0 21680.1n {vdd} 26880n {vdd} 26880.1n 0 28400n 0 28400.1n 0 33600n 0 33600.1n 0 35120n 0 35120.1n 0 40320n 0 40320.1n 0 41840n 0 41840.1n 0 47040n 0 47040.1n 0 48560n 0 48560.1n 0 53760n 0 53760.1n 0 55280n 0 55280.1n {vdd} 60480n {vdd} 60480.1n 0 62000n 0 62000.1n {vdd} 67200n {vdd} 67200.1n 0 68720n 0 68720.1n {vdd} 73920n {vdd} 73920.1n 0 75440n 0 75440.1n {vdd} 80640n {vdd} 80640.1n 0 82160n 0 82160.1n 0 87360n 0 87360.1n 0 88880n 0 88880.1n 0 94080n 0 94080.1n 0 95600n 0 95600.1n 0 100800n 0)
 vtrim1  trim1 0 pwl(0 0 0.1n 0 1520n 0 1520.1n {vdd} 6720n {vdd} 6720.1n 0 8240n 0 8240.1n {vdd} 13440n {vdd} 13440.1n 0 14960n 0 14960.1n 0 20160n 0 20160.1n 0 21680n 0 21680.1n 0 26880n 0 26880.1n 0 28400n 0 28400.1n {vdd} 33600n {vdd} 33600.1n 0 35120n 0 35120.1n {vdd} 40320n {vdd} 40320.1n 0 41840n 0 41840.1n 0 47040n 0 47040.1n 0 48560n 0 48560.1n 0 53760n 0 53760.1n 0 55280n 0 55280.1n {vdd} 60480n {vdd} 60480.1n 0 62000n 0 62000.1n {vdd} 67200n {vdd} 67200.1n 0 68720n 0 68720.1n 0 73920n 0 73920.1n 0 75440n 0 75440.1n 0 80640n 0 80640.1n 0 82160n 0 82160.1n {vdd} 87360n {vdd} 87360.1n 0 88880n 0 88880.1n {vdd} 94080n {vdd} 94080.1n 0 95600n 0 95600.1n 0 100800n 0)
@@ -33,7 +32,7 @@ vrst    rst 0 pwl(0 {vdd} 0.1n {vdd} 1500n {vdd} 1500.1n 0 6719.9n 0 6720.1n {vd
 * ---------------------------------------------------------------------------
 
 * each well steps away from the detect side with the code, ramps through the trip point and returns before reset
-vwell_n wsrc_n 0 pwl(0 0 1520n 0 1521n -0.1 6520n 0.25 6670n 0 6720n 0 8240n 0 8241n -0.1 13240n 0.25 13390n 0 13440n 0 14960n 0 14961n -0.1 19960n 0.25 20110n 0 20160n 0 21680n 0 21681n -0.1 26680n 0.25 26830n 0 26880n 0 28400n 0 28401n -0.1 33400n 0.25 33550n 0 33600n 0 35120n 0 35121n -0.1 40120n 0.25 40270n 0 40320n 0 41840n 0 41841n -0.1 46840n 0.25 46990n 0 47040n 0 48560n 0 48561n -0.1 53560n 0.25 53710n 0 53760n 0 55280n 0 55281n -0.1 60280n 0.25 60430n 0 60480n 0 62000n 0 62001n -0.1 67000n 0.25 67150n 0 67200n 0 68720n 0 68721n -0.1 73720n 0.25 73870n 0 73920n 0 75440n 0 75441n -0.1 80440n 0.25 80590n 0 80640n 0 82160n 0 82161n -0.1 87160n 0.25 87310n 0 87360n 0 88880n 0 88881n -0.1 93880n 0.25 94030n 0 94080n 0 95600n 0 95601n -0.1 100600n 0.25 100750n 0 100800n 0)
+vwell_n wsrc_n 0 pwl(0 0 1520n 0 1521n -0.15 6520n 0.3 6670n 0 6720n 0 8240n 0 8241n -0.15 13240n 0.3 13390n 0 13440n 0 14960n 0 14961n -0.15 19960n 0.3 20110n 0 20160n 0 21680n 0 21681n -0.15 26680n 0.3 26830n 0 26880n 0 28400n 0 28401n -0.15 33400n 0.3 33550n 0 33600n 0 35120n 0 35121n -0.15 40120n 0.3 40270n 0 40320n 0 41840n 0 41841n -0.15 46840n 0.3 46990n 0 47040n 0 48560n 0 48561n -0.15 53560n 0.3 53710n 0 53760n 0 55280n 0 55281n -0.15 60280n 0.3 60430n 0 60480n 0 62000n 0 62001n -0.15 67000n 0.3 67150n 0 67200n 0 68720n 0 68721n -0.15 73720n 0.3 73870n 0 73920n 0 75440n 0 75441n -0.15 80440n 0.3 80590n 0 80640n 0 82160n 0 82161n -0.15 87160n 0.3 87310n 0 87360n 0 88880n 0 88881n -0.15 93880n 0.3 94030n 0 94080n 0 95600n 0 95601n -0.15 100600n 0.3 100750n 0 100800n 0)
 rwell_n wsrc_n well_n 1k
 cwell_n well_n 0 0.75p
 ewell_p wsrc_p vdd wsrc_n 0 -1
@@ -53,6 +52,7 @@ cdet_p  det_p 0 22f
 set num_threads=1
 save v(det_n) v(det_p) v(half) v(xn.g) v(xn.vb) v(xp.g) v(xp.vb)
 tran 1n 100800n 0 2n
+rusage time
 meas tran n_gate_v_code15 find v(xn.g) when v(det_n)=v(half) rise=1 from=1521n to=6670n
 meas tran n_replica_v_code15 find v(xn.vb) at=6700n
 meas tran n_gate_v_code14 find v(xn.g) when v(det_n)=v(half) rise=1 from=8241n to=13390n

@@ -29,82 +29,140 @@ xmb5    NB4 BIAS VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xmn0    VN VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------------------
-* Replica and trim
+* Gate bias replica
 * ---------------------------------------------------------------------------
 
-* replica sink, three units, one of them returned through xmk1
+* two units, 80 nA, straight into VB to keep the stack's headroom at 1.62 V and -40 C
 xmnf0   VB VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmnf1   VB VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnf2   VB VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* about 20 nA for the keeper bias
-xmpk    VK BIAS VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* NMOS keeper bias, since a PMOS one has no headroom at 1.62 V
-xmk1    VK VK VB VSS       sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same size as the sense device
-xmrep   VB VB SR VDD       sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* 220 kohm, one unit moves the trip point by about 12 mV at 27 C
-xrt1    SR RT1 VSS         sky130_fd_pr__res_high_po w=0.35 l=54.7
-xrt2    RT1 RT2 VSS        sky130_fd_pr__res_high_po w=0.35 l=54.7
-xrt3    RT2 RT3 VSS        sky130_fd_pr__res_high_po w=0.35 l=54.7
-xrt4    RT3 VDD VSS        sky130_fd_pr__res_high_po w=0.35 l=54.7
+* Ten copies of xms in series, so that xms idles near 0.8 uA and every ratio device of the
+* sensor stays in one model bin. Ratios across bins drift by several codes over corners.
+xmvb0   VB   VB RS1  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb1   RS1  VB RS2  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb2   RS2  VB RS3  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb3   RS3  VB RS4  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb4   RS4  VB RS5  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb5   RS5  VB RS6  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb6   RS6  VB RS7  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb7   RS7  VB RS8  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb8   RS8  VB RS9  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmvb9   RS9  VB VDD  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+* holds VB against the kick of the restore switch, which the replica alone takes microseconds to undo
+xcvb    VB VSS             sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Cascode and keeper bias, one Vgs below a copy of the replica. It may reach VSS at 1.62 V and -40 C,
+* which both devices tolerate.
+xmcf    VCAS VN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk3    VCAS VCAS VBC VBC  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcr    VBC VBC VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Trimmed reference
+* ---------------------------------------------------------------------------
+
+* The trim sets the pull-down of A and leaves VB alone, so G never has to follow a code change.
+* one unit, 40 nA
+xmnt    VR VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a copy of xmref
+xmtr    VR VR SR VDD       sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+xmref   VQ VR VDD VDD      sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+* seven copies of xmu in series
+xmq0    VQ   VQ QS1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq1    QS1  VQ QS2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2    QS2  VQ QS3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3    QS3  VQ QS4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq4    QS4  VQ QS5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq5    QS5  VQ QS6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq6    QS6  VQ VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 400 kohm, each 10 nA unit moves the trip point by about 10 mV at 27 C
+xrt1    VDD RT1 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
+xrt2    RT1 RT2 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
+xrt3    RT2 RT3 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
+xrt4    RT3 SR VSS         sky130_fd_pr__res_high_po w=0.35 l=100
 * wire estimates along the array
 cwsr    SR VSS 2f
 cwvn    VN VSS 2f
 
+* A unit is steered into SR while its bit is low, so code 1111 has none and is the most sensitive.
+* Units run all the time, because a unit that is switched off falls into triode and its channel
+* charge then kicks VN and every mirror on it for microseconds.
+xtb0p   TRIMB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb0n   TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb1p   TRIMB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb1n   TRIMB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb2p   TRIMB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb2n   TRIMB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb3p   TRIMB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb3n   TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 0
-xu00    SR VN U00 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs00    U00 TRIM0 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu00    U00 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs00    U00 TRIM0 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd00    U00 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 1
-xu10    SR VN U10 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs10    U10 TRIM1 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11    SR VN U11 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs11    U11 TRIM1 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu10    U10 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs10    U10 TRIM1 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd10    U10 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu11    U11 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs11    U11 TRIM1 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd11    U11 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 2
-xu20    SR VN U20 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs20    U20 TRIM2 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu21    SR VN U21 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs21    U21 TRIM2 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu22    SR VN U22 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs22    U22 TRIM2 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu23    SR VN U23 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs23    U23 TRIM2 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu20    U20 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs20    U20 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd20    U20 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu21    U21 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs21    U21 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd21    U21 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu22    U22 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs22    U22 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd22    U22 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu23    U23 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs23    U23 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd23    U23 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 3
-xu30    SR VN U30 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs30    U30 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu31    SR VN U31 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs31    U31 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu32    SR VN U32 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs32    U32 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu33    SR VN U33 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs33    U33 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu34    SR VN U34 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs34    U34 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu35    SR VN U35 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs35    U35 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu36    SR VN U36 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs36    U36 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu37    SR VN U37 VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs37    U37 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu30    U30 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs30    U30 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd30    U30 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu31    U31 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs31    U31 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd31    U31 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu32    U32 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs32    U32 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd32    U32 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu33    U33 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs33    U33 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd33    U33 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu34    U34 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs34    U34 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd34    U34 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu35    U35 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs35    U35 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd35    U35 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu36    U36 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs36    U36 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd36    U36 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu37    U37 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs37    U37 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd37    U37 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sense gate restore
 * ---------------------------------------------------------------------------
 
-* minimum, for the least charge injection on G
-xmsw    G RST VB VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* biased like xmk1 at 1/76 of its W/L, so a few microseconds with xcc near zero offset
-xmk2    G VK VB VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PMOS, because an NMOS switch has little overdrive with VB near VDD - 0.8 V
+xmsw    G RSTB VB VDD      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* biased like xmk3 at 1/38 of its W/L, weak on the detect side
+xmk2    G VCAS VB VB         sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sense path and latch
 * ---------------------------------------------------------------------------
 
-* W/L of 12 makes up for the weaker PMOS at a gate load of about 15 fF
-xms     DS G VDD VDD       sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* grounded-gate cascode, a biased one has no headroom at 1.62 V
-xmc     A VSS DS VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 20 units, two fingers on a shared drain
-xmdw    A VN VSS VSS       sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=10.6
+* five fingers of W/L 1.26
+xms     DS G VDD VDD       sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+* minimum, its drain is on node A
+xmc     A VCAS DS VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the trimmed pull-down, seven times the W/L of the stack
+xmu     A VQ VSS VSS       sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfb    A B VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire estimates
 cwa     A VSS 0.5f
@@ -124,7 +182,7 @@ xmdn2   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmdn3   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnb    N1 BIAS VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* clamp pair, feeds the surplus of xmdw whenever A falls below N1
+* clamp pair, feeds the surplus of xmu whenever A falls below N1
 xmcl    A A Z VDD          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmz     VSS N1 Z VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmt0    Z BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
