@@ -13,14 +13,14 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 .param q_n       = 50f
 .param q_p       = 50f
 .param q_large   = 150f
-.param t_test    = 12u
-.param t_n       = 85u
-.param t_p       = 88u
-.param t_n_large = 91u
-.param t_p_large = 94u
-.param t_end     = 96u
-.param clock_stop    = 25u
-.param clock_restart = 83u
+.param t_test    = 42u
+.param t_n       = 115u
+.param t_p       = 118u
+.param t_n_large = 121u
+.param t_p_large = 124u
+.param t_end     = 126u
+.param clock_stop    = 55u
+.param clock_restart = 113u
 .param bisect    = 0
 .param code_n    = 1
 .param code_p    = 1
@@ -35,8 +35,8 @@ rinj_p   inj_p 0 1k
 
 * clear after each detection, the second one promptly after a large strike
 vclear   clear 0  pwl(0 0
-+        86u 0 86.0001u {vdd} 86.1u {vdd} 86.1001u 0
-+        89u 0 89.0001u {vdd} 89.1u {vdd} 89.1001u 0
++        116u 0 116.0001u {vdd} 116.1u {vdd} 116.1001u 0
++        119u 0 119.0001u {vdd} 119.1u {vdd} 119.1001u 0
 +        {t_n_large+40n} 0 {t_n_large+40.1n} {vdd} {t_n_large+100n} {vdd} {t_n_large+100.1n} 0
 +        {t_n_large+1.9u} 0 {t_n_large+1.9001u} {vdd} {t_n_large+2u} {vdd} {t_n_large+2.0001u} 0
 +        {t_p_large+40n} 0 {t_p_large+40.1n} {vdd} {t_p_large+100n} {vdd} {t_p_large+100.1n} 0)
@@ -64,34 +64,34 @@ save v(vdd) v(det_n) v(det_p) v(done) v(defective_n) v(defective_p)
 + v(trim_n3) v(trim_n2) v(trim_n1) v(trim_n0) v(trim_p3) v(trim_p2) v(trim_p1) v(trim_p0)
 + v(well_n) v(well_p) v(xtop.xsense_n.g) v(xtop.xsense_n.vb) v(xtop.xsense_p.g) v(xtop.xsense_p.vb)
 + v(xtop.xsense_n.a) v(xtop.xsense_p.a)
-tran 10n 96u 0 50n
+tran 10n 126u 0 50n
 rusage time
 
 * supply and search result
-meas tran supply find v(vdd) at=80u
+meas tran supply find v(vdd) at=110u
 let half = supply / 2
 meas tran t_done when v(done)=$&half rise=1
-meas tran done_late find v(done) at=80u
+meas tran done_late find v(done) at=110u
 let code_n = 0
 let code_p = 0
 foreach bit 3 2 1 0
-  meas tran level_n$bit find v(trim_n$bit) at=80u
-  meas tran level_p$bit find v(trim_p$bit) at=80u
+  meas tran level_n$bit find v(trim_n$bit) at=110u
+  meas tran level_p$bit find v(trim_p$bit) at=110u
 end
 let code_n = 8*(level_n3 gt half) + 4*(level_n2 gt half) + 2*(level_n1 gt half) + (level_n0 gt half)
 let code_p = 8*(level_p3 gt half) + 4*(level_p2 gt half) + 2*(level_p1 gt half) + (level_p0 gt half)
-meas tran defective_n_level find v(defective_n) at=80u
-meas tran defective_p_level find v(defective_p) at=80u
+meas tran defective_n_level find v(defective_n) at=110u
+meas tran defective_p_level find v(defective_p) at=110u
 echo "n_code = $&code_n"
 echo "p_code = $&code_p"
 
 * sense gate against its replica, after the search and before the strike
 let gate_n = v(xtop.xsense_n.g) - v(xtop.xsense_n.vb)
 let gate_p = v(xtop.xsense_p.g) - v(xtop.xsense_p.vb)
-meas tran n_offset_done find gate_n at=25u
-meas tran p_offset_done find gate_p at=25u
-meas tran n_offset_strike find gate_n at=84.9u
-meas tran p_offset_strike find gate_p at=84.9u
+meas tran n_offset_done find gate_n at=55u
+meas tran p_offset_done find gate_p at=55u
+meas tran n_offset_strike find gate_n at=114.9u
+meas tran p_offset_strike find gate_p at=114.9u
 let n_offset_done_mv = n_offset_done * 1000
 let p_offset_done_mv = p_offset_done * 1000
 let n_offset_strike_mv = n_offset_strike * 1000
@@ -102,14 +102,14 @@ echo "n_gate_offset_strike_mv = $&n_offset_strike_mv"
 echo "p_gate_offset_strike_mv = $&p_offset_strike_mv"
 
 * well and gate steps per fC, 0.6 ns after each strike
-meas tran well_n_before find v(well_n) at=84.999u
-meas tran well_n_after find v(well_n) at=85.0006u
-meas tran gate_n_before find v(xtop.xsense_n.g) at=84.999u
-meas tran gate_n_after find v(xtop.xsense_n.g) at=85.0006u
-meas tran well_p_before find v(well_p) at=87.999u
-meas tran well_p_after find v(well_p) at=88.0006u
-meas tran gate_p_before find v(xtop.xsense_p.g) at=87.999u
-meas tran gate_p_after find v(xtop.xsense_p.g) at=88.0006u
+meas tran well_n_before find v(well_n) at=114.999u
+meas tran well_n_after find v(well_n) at=115.0006u
+meas tran gate_n_before find v(xtop.xsense_n.g) at=114.999u
+meas tran gate_n_after find v(xtop.xsense_n.g) at=115.0006u
+meas tran well_p_before find v(well_p) at=117.999u
+meas tran well_p_after find v(well_p) at=118.0006u
+meas tran gate_p_before find v(xtop.xsense_p.g) at=117.999u
+meas tran gate_p_after find v(xtop.xsense_p.g) at=118.0006u
 let n_well_mv_per_fc = (well_n_after - well_n_before) * 1000 / 50
 let n_gate_mv_per_fc = (gate_n_after - gate_n_before) * 1000 / 50
 let p_well_mv_per_fc = (well_p_before - well_p_after) * 1000 / 50
@@ -120,14 +120,14 @@ echo "p_well_mv_per_fc = $&p_well_mv_per_fc"
 echo "p_gate_mv_per_fc = $&p_gate_mv_per_fc"
 
 * flags
-meas tran det_n_early max v(det_n) from=84u to=84.99u
-meas tran det_p_early max v(det_p) from=84u to=84.99u
-meas tran det_n_strike max v(det_n) from=85u to=85.005u
-meas tran det_p_during_n max v(det_p) from=85u to=86u
-meas tran det_p_strike max v(det_p) from=88u to=88.005u
-meas tran det_n_during_p max v(det_n) from=88u to=89u
-meas tran det_n_repeat max v(det_n) from=92u to=92.005u
-meas tran det_p_repeat max v(det_p) from=95u to=95.005u
+meas tran det_n_early max v(det_n) from=114u to=114.99u
+meas tran det_p_early max v(det_p) from=114u to=114.99u
+meas tran det_n_strike max v(det_n) from=115u to=115.005u
+meas tran det_p_during_n max v(det_p) from=115u to=116u
+meas tran det_p_strike max v(det_p) from=118u to=118.005u
+meas tran det_n_during_p max v(det_n) from=118u to=119u
+meas tran det_n_repeat max v(det_n) from=122u to=122.005u
+meas tran det_p_repeat max v(det_p) from=125u to=125.005u
 let n_detect = (det_n_strike gt half) * (det_n_early lt half)
 let p_detect = (det_p_strike gt half) * (det_p_early lt half)
 let n_other = det_n_during_p lt half
@@ -145,34 +145,34 @@ echo "p_redetect_after_clear = $&p_repeat"
 let peak = 5p * 150p / 145p * ln(30)
 let t_det_n = -1
 let t_det_p = -1
-meas tran t_det_n when v(det_n)=$&half rise=1 from=85u
-meas tran t_det_p when v(det_p)=$&half rise=1 from=88u
+meas tran t_det_n when v(det_n)=$&half rise=1 from=115u
+meas tran t_det_p when v(det_p)=$&half rise=1 from=118u
 let n_latency_ns = 999
 let p_latency_ns = 999
 if n_detect * (t_det_n gt 0)
-  let n_latency_ns = (t_det_n - 85u - peak) * 1e9
+  let n_latency_ns = (t_det_n - 115u - peak) * 1e9
 end
 if p_detect * (t_det_p gt 0)
-  let p_latency_ns = (t_det_p - 88u - peak) * 1e9
+  let p_latency_ns = (t_det_p - 118u - peak) * 1e9
 end
 echo "n_latency_ns = $&n_latency_ns"
 echo "p_latency_ns = $&p_latency_ns"
 
 * node A slew, from its idle level to half of it
-meas tran a_n_idle find v(xtop.xsense_n.a) at=84.999u
-meas tran a_p_idle find v(xtop.xsense_p.a) at=87.999u
+meas tran a_n_idle find v(xtop.xsense_n.a) at=114.999u
+meas tran a_p_idle find v(xtop.xsense_p.a) at=117.999u
 let a_n_half = a_n_idle / 2
 let a_p_half = (supply + a_p_idle) / 2
 let t_a_n = -1
 let t_a_p = -1
-meas tran t_a_n when v(xtop.xsense_n.a)=$&a_n_half fall=1 from=85u to=85.01u
-meas tran t_a_p when v(xtop.xsense_p.a)=$&a_p_half rise=1 from=88u to=88.01u
+meas tran t_a_n when v(xtop.xsense_n.a)=$&a_n_half fall=1 from=115u to=115.01u
+meas tran t_a_p when v(xtop.xsense_p.a)=$&a_p_half rise=1 from=118u to=118.01u
 if t_a_n gt 0
-  let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - 85u - peak) * 1e9)
+  let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - 115u - peak) * 1e9)
   echo "n_node_a_slew_v_per_ns = $&n_node_a_slew_v_per_ns"
 end
 if t_a_p gt 0
-  let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - 88u - peak) * 1e9)
+  let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - 118u - peak) * 1e9)
   echo "p_node_a_slew_v_per_ns = $&p_node_a_slew_v_per_ns"
 end
 * ----------------------------------------------------------------------------
@@ -198,10 +198,10 @@ set p_load = "$&code_p"
 alterparam bisect = 1
 alterparam code_n = $n_load
 alterparam code_p = $p_load
-alterparam clock_stop = 13.5u
+alterparam clock_stop = 43.5u
 alterparam clock_restart = 1
-alterparam t_n = 14u
-alterparam t_p = 15u
+alterparam t_n = 44u
+alterparam t_p = 45u
 repeat 5
   let n_middle = ($n_low + $n_high) / 2
   let p_middle = ($p_low + $p_high) / 2
@@ -210,13 +210,13 @@ repeat 5
   alterparam q_n = $n_middle
   alterparam q_p = $p_middle
   reset
-  tran 10n 15.1u 0 50n
-  meas tran bisect_supply find v(vdd) at=13u
+  tran 10n 45.1u 0 50n
+  meas tran bisect_supply find v(vdd) at=43u
   let bisect_half = bisect_supply / 2
-  meas tran bisect_n_early max v(det_n) from=13u to=13.99u
-  meas tran bisect_p_early max v(det_p) from=13u to=14.99u
-  meas tran bisect_n max v(det_n) from=14u to=14.005u
-  meas tran bisect_p max v(det_p) from=15u to=15.005u
+  meas tran bisect_n_early max v(det_n) from=43u to=43.99u
+  meas tran bisect_p_early max v(det_p) from=43u to=44.99u
+  meas tran bisect_n max v(det_n) from=44u to=44.005u
+  meas tran bisect_p max v(det_p) from=45u to=45.005u
   let n_caught = (bisect_n_early lt bisect_half) * (bisect_n gt bisect_half)
   let p_caught = (bisect_p_early lt bisect_half) * (bisect_p gt bisect_half)
   if n_caught

@@ -8,9 +8,9 @@ Test charge injector bench
 .include ../spice/tbics.sp
 
 .param vdd           = 1.8
-.param t_test        = 12u
-.param clock_stop    = 25u
-.param clock_restart = 39u
+.param t_test        = 42u
+.param clock_stop    = 55u
+.param clock_restart = 69u
 .param bisect        = 0
 .param code_n        = 1
 .param code_p        = 1
@@ -24,11 +24,11 @@ xblock   vdd_aux 0 well_n well_p ndrain pdrain monitored_block
 * ----------------------------------------------------------------------------
 
 * one pulse into each well after the search, a clear between them
-vinj_n   pulse_n 0  pulse(0 {vdd} 30u 100p 100p 1u 100u)
+vinj_n   pulse_n 0  pulse(0 {vdd} 60u 100p 100p 1u 130u)
 rinj_n   pulse_n inj_n 1k
-vinj_p   pulse_p 0  pulse(0 {vdd} 50u 100p 100p 1u 100u)
+vinj_p   pulse_p 0  pulse(0 {vdd} 80u 100p 100p 1u 130u)
 rinj_p   pulse_p inj_p 1k
-vclear   clear 0  pwl(0 0 40u 0 40.0001u {vdd} 40.1u {vdd} 40.1001u 0)
+vclear   clear 0  pwl(0 0 70u 0 70.0001u {vdd} 70.1u {vdd} 70.1001u 0)
 
 * ----------------------------------------------------------------------------
 * MIM replicas
@@ -51,19 +51,19 @@ XMim_p   plate_p  0  sky130_fd_pr__cap_mim_m3_1 W=3.25 L=3.25
 set num_threads=1
 save v(vdd) v(well_n) v(well_p) v(det_n) v(det_p) v(done) i(vmeter_n) i(vmeter_p)
 + v(xtop.xinject_n.drive) v(xtop.xinject_n.plate) v(xtop.xinject_p.drive) v(xtop.xinject_p.plate)
-tran 10n 60u 0 50n
+tran 10n 90u 0 50n
 rusage time
 
 let mim_n  = v(xtop.xinject_n.drive) - v(xtop.xinject_n.plate)
 let mim_p  = v(xtop.xinject_p.drive) - v(xtop.xinject_p.plate)
-let edge_n = 30u
-let edge_p = 50u
+let edge_n = 60u
+let edge_p = 80u
 
 let ran       = 1
 
 * supply and MIM value
 let supply = -1
-meas tran supply find v(vdd) at=28u
+meas tran supply find v(vdd) at=58u
 let ramp_high = 0.9 * supply
 let ramp_low  = 0.1 * supply
 
@@ -161,13 +161,13 @@ let p_ramp_us       = (rise_p90 - rise_p10) * 1e6
 
 * flags, with the searched codes: the own sensor should flag, the other never
 let half = supply / 2
-meas tran searched find v(done) at=29u
-meas tran det_n_idle max v(det_n) from=29u to=29.99u
-meas tran det_p_idle max v(det_p) from=29u to=29.99u
-meas tran det_n_own max v(det_n) from=30u to=30.01u
-meas tran det_p_during_n max v(det_p) from=30u to=39.9u
-meas tran det_p_own max v(det_p) from=50u to=50.01u
-meas tran det_n_during_p max v(det_n) from=50u to=59.9u
+meas tran searched find v(done) at=59u
+meas tran det_n_idle max v(det_n) from=59u to=59.99u
+meas tran det_p_idle max v(det_p) from=59u to=59.99u
+meas tran det_n_own max v(det_n) from=60u to=60.01u
+meas tran det_p_during_n max v(det_p) from=60u to=69.9u
+meas tran det_p_own max v(det_p) from=80u to=80.01u
+meas tran det_n_during_p max v(det_n) from=80u to=89.9u
 let armed = (searched gt half) * (det_n_idle lt half) * (det_p_idle lt half)
 let n_own_flag = armed * (det_n_own gt half)
 let p_own_flag = armed * (det_p_own gt half)

@@ -8,8 +8,8 @@ Quiescent bench: supply current of the pair with test mode off
 .include ../spice/tbics.sp
 
 .param vdd           = 1.8
-.param t_test        = 12u
-.param clock_stop    = 25u
+.param t_test        = 42u
+.param clock_stop    = 55u
 .param clock_restart = 1
 .param bisect        = 0
 .param code_n        = 1
@@ -25,14 +25,14 @@ rinj_p   inj_p 0 1k
 .control
 set num_threads=1
 save v(vdd) v(done) v(det_n) v(det_p) i(vmeter)
-tran 10n 40u 0 50n
+tran 10n 70u 0 50n
 rusage time
-meas tran supply find v(vdd) at=35u
+meas tran supply find v(vdd) at=65u
 let half = supply / 2
-meas tran done_level find v(done) at=35u
-meas tran det_n_level max v(det_n) from=30u to=40u
-meas tran det_p_level max v(det_p) from=30u to=40u
-meas tran current avg i(vmeter) from=30u to=40u
+meas tran done_level find v(done) at=65u
+meas tran det_n_level max v(det_n) from=60u to=70u
+meas tran det_p_level max v(det_p) from=60u to=70u
+meas tran current avg i(vmeter) from=60u to=70u
 let iq_ua = current * 1e6
 let idle = (done_level gt half) * (det_n_level lt half) * (det_p_level lt half)
 echo "pair_idle = $&idle"

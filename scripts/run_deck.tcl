@@ -80,7 +80,9 @@ foreach part [list parameters_fet_$process parameters_res_[expr {$res eq "typica
     puts $handle ".include $combined/continuous/$part.spice"
 }
 puts $handle ".include $combined/corners/$process.spice"
+puts $handle ".include $combined/corners/$process/specialized_cells.spice"
 puts $handle ".include $combined/rescap/res_${res}__cap_${cap}.spice"
+puts $handle ".include $combined/rescap/res_${res}__cap_${cap}__lin.spice"
 puts $handle ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 puts $handle ".temp $temp"
 puts $handle [join $cells \n]
@@ -96,8 +98,13 @@ regsub -all -line {^\.param\s+vdd\s*=.*$} $body "" body
 puts $handle $body
 close $handle
 
+# The kit's devices need ngspice's HSPICE compatibility for nf against W.
+set init [open $folder/.spiceinit w]
+puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $init
+
 set log $folder/run.log
-if {[catch {exec ngspice -b $folder/run.sp > $log 2>@1} message]} {
+if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp" > $log 2>@1} message]} {
     puts stderr "run_deck: ngspice failed, see $log"
     exit 1
 }

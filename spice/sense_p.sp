@@ -148,10 +148,16 @@ xd37    U37 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Sense gate restore
 * ---------------------------------------------------------------------------
 
-* PMOS, because an NMOS switch has little overdrive with VB near VDD - 0.8 V
+* Transmission gate. VB spans 0.6 V (ss, -40 C) to 1.4 V (ff, 105 C), and
+* neither device alone passes both ends: the PMOS stays off at ss and cold.
 xmsw    G RSTB VB VDD      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* biased like xmk3 at 1/38 of its W/L, weak on the detect side
-xmk2    G VCAS VB VB         sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmswn   G RST VB VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Keeper, an NMOS a quarter the strength of a diode that sits on VB and takes a
+* few nA from the BIAS line. The gate then stays one Vgs above VB at every corner,
+* where a PMOS keeper biased below VB ran out of headroom at 1.62 V and -40 C.
+xmkf    VK BIAS VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkd    VK VK VB VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmk2    G VK VB VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sense path and latch
