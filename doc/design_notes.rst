@@ -42,11 +42,14 @@ are from the schematic unless a note says otherwise.
        (0.42 pF) that the n-well also sees.
      - Taken as measured. A strike on the n-well gives 0.96 mV/fC at the
        P sense gate against 1.33 mV/fC on the N side (detect bench, tt).
-   * - The LFSR workload moved the p-well by about +27 and -28 mV at the
-       clock edges (50 kohm stand-in tie, tt), against an 8 mV budget.
+   * - The LFSR workload moved the p-well by up to 29 mV and the n-well by
+       up to 49 mV at the clock edges, against an 8 mV budget (hold bench).
      - Every flip-flop's clock inverters switch together on each edge, and
-       the 2 ohm rails bounce.
-     - Not fixed. The hold bench prints the peak well step at the edges.
+       the 2 ohm rails bounce. The peaks were read as maxima; their
+       waveform was not examined.
+     - None needed so far: neither sensor flags at any corner under the
+       workload, which suggests that the peaks are short against the
+       latch's decision time. The hold bench prints the peaks.
 
 1.2 Benches
 -----------
@@ -71,6 +74,16 @@ are from the schematic unless a note says otherwise.
        96 us.
      - Print step 10 ns, maximum step 50 ns. Strikes and edges are still
        resolved by the sources' breakpoints.
+   * - A bench with the trim search took 81 s at typical for 40 us.
+     - The 50 MHz clock was an analog pulse into an adc_bridge, which gave the
+       analog solver four breakpoints in every period.
+     - The harness makes the system clock with a digital oscillator (d_osc)
+       that feeds only the logic, and the same bench takes 6 s.
+   * - A 50 fC strike left no trace on the well once the clock was digital.
+     - ngspice sets no breakpoint for an exp source, and with 50 ns steps the
+       150 ps pulse fell between two time points.
+     - Each strike carries a marker source whose corners run through the
+       pulse, so the steps land on it.
    * - A failed start-up measure voided the startup run instead of failing it.
      - A measure that other lines use must be listed as allowed to fail.
      - The bench lists ``start`` in ``may_fail`` and prints
@@ -138,7 +151,26 @@ are from the schematic unless a note says otherwise.
      - The replica node is fed 40 nA and takes about 1 us to settle after a
        code step, against the search's 80 ns reset, so each code was
        judged against the previous code's replica.
-     - SENSOR_FIX
+     - The trim now sets the latch's reference branch and leaves VB alone,
+       the trim units are steered between the reference and a rail rather
+       than switched off, the cascode has its own bias stack and VB carries
+       a 100 fF MIM. The sense gate now follows VB within 2 to 3 mV during
+       the search.
+
+   * - At ss the P sense gate sat 150 to 230 mV from VB after the search,
+       and the P-sensor landed at 1111 (detect bench, ss).
+     - The PMOS restore switch could not pass VB, which is 0.61 V at ss and
+       -40 C. The PMOS keeper was biased below VB and had no headroom at
+       1.62 V, so nothing held the gate.
+     - The restore switch is a transmission gate, and the keeper is an NMOS
+       whose gate sits one Vgs above VB on a diode fed a few nA from the BIAS
+       line. The keeper bench shows the gate back within 0.62 mV of VB
+       10 us after a 30 mV step at every corner.
+   * - At ss the N-sensor landed at 1111 and missed 50 fC (detect bench).
+     - The bias takes about 9 us to start at ss after the supply ramp, and
+       the search began at 12 us while VB was still moving.
+     - Every bench starts the search 40 us after the supply ramp. A search
+       started 2 us after the bias starts is listed as pending.
 
 1.5 Trim search
 ---------------
@@ -162,3 +194,122 @@ are from the schematic unless a note says otherwise.
        exits 0 on a failed build.
      - The wrapper is linked in as trim_search_cosim.v, the old library is
        removed first and the new one looked for afterwards.
+
+2 Trim steps
+============
+
+The trip point of each sensor at every code, gate-referred, was taken with
+``make thresholds`` at tt, 1.80 V and 27 C, on the schematic with the bias
+block in place (second cut of the sensors). The bench ramps the well through
+the trip point after each reset, and reads 6 to 15 mV above the static trip
+because the latch decides on a moving ramp. The steps are therefore the
+figure to read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Code
+     - N trip (mV)
+     - N step to next code (mV)
+     - P trip (mV)
+     - P step to next code (mV)
+   * - 1111
+     - -71.7
+     - 7.1
+     - -54.2
+     - 13.2
+   * - 1110
+     - -64.7
+     - 9.4
+     - -41.1
+     - 11.9
+   * - 1101
+     - -55.2
+     - 13.9
+     - -29.2
+     - 11.2
+   * - 1100
+     - -41.3
+     - 14.9
+     - -18.0
+     - 10.4
+   * - 1011
+     - -26.4
+     - 13.7
+     - -7.6
+     - 9.8
+   * - 1010
+     - -12.8
+     - 13.0
+     - 2.3
+     - 9.5
+   * - 1001
+     - 0.2
+     - 12.4
+     - 11.8
+     - 9.2
+   * - 1000
+     - 12.6
+     - 11.9
+     - 21.0
+     - 9.2
+   * - 0111
+     - 24.6
+     - 11.6
+     - 30.2
+     - 8.6
+   * - 0110
+     - 36.1
+     - 11.4
+     - 38.8
+     - 9.1
+   * - 0101
+     - 47.5
+     - 11.1
+     - 47.9
+     - 8.4
+   * - 0100
+     - 58.6
+     - 11.0
+     - 56.3
+     - 8.7
+   * - 0011
+     - 69.6
+     - 11.0
+     - 64.9
+     - 8.8
+   * - 0010
+     - 80.6
+     - 10.9
+     - 73.7
+     - 
+   * - 0001
+     - 91.6
+     - 
+     - above the ramp
+     - 
+
+3 Latency attempts
+==================
+
+The latency rows are not met. Each attempt is recorded with the run that
+measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - Circuit
+     - Result
+   * - 1
+     - Current comparator at node A with a PMOS source, a differential-pair
+       clamp holding A near the next stage's trip point, trim on VB.
+     - N 2.64 ns tt, 3.27 ns ss, 3.57 ns ff; P 3.47 ns tt (unit bench,
+       0.75 pF ideal well).
+   * - 2
+     - Trim moved to the reference side, steered units, own cascode bias;
+       P restore as a transmission gate and an NMOS keeper.
+     - N 1.78 ns tt, 1.98 ns ss, 2.28 ns ff; P 3.68 ns tt, 3.88 ns ss,
+       3.48 ns ff (detect bench in ``signoff run``, schematic).

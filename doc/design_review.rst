@@ -75,7 +75,9 @@ The findings, their severity, the fix and the covering run are listed below.
        its replica. Benches start from a supply ramp and strike at least
        60 us after the search.
      - ``detect`` bench prints the sense gate offset from its replica at the
-       end of the search and before the strike. The power-up search with
+       end of the search and before the strike. The benches start the search
+       40 us after the supply ramp, because a search 3 us after the bias
+       started at ss landed the N-sensor at 1111. The power-up search with
        TEST 2 us after the bias starts is not built (pending).
    * - R7
      - 600 um2 of sensors is 31 % of a 1952 um2 block.
@@ -93,9 +95,11 @@ The findings, their severity, the fix and the covering run are listed below.
      - serious
      - A permanent keeper biased at a small current ties the gate to its
        replica with a time constant of microseconds.
-     - Recovery from +30 and -30 mV at -40 C and 105 C was simulated (1/e
-       times 1.7 to 3.3 us). The ``detect`` bench prints the gate offset
-       60 us after the search (row ``gate_offset_n`` and ``gate_offset_p``).
+     - ``keeper`` bench at every corner: the gate returns within 1 mV of
+       its replica 10 us after a 30 mV well step each way (rows
+       ``keeper_n`` and ``keeper_p``). The ``detect`` bench holds the gate
+       offset 60 us after the search within 1 mV (rows ``gate_offset_n``
+       and ``gate_offset_p``).
    * - C2
      - The trim code returns to 0001 at every reset and no port reloads it,
        so a shipped part runs seven steps less sensitive than tested.
