@@ -33,15 +33,17 @@ are from the schematic unless a note says otherwise.
      - The fixture carries the two model cards without the series
        resistance, on the kit's own corner parameters, and splits each well
        junction into pieces of at most 40 um2.
-   * - An AC read of the p-well gave 1.74 pF instead of 0.79 pF.
+   * - A scratch AC analysis of the fixture gave the p-well about twice the
+       capacitance that its junctions add up to.
      - The kit diode shows a spurious conductance of 2^-16 S at exactly zero
        bias in the AC analysis.
      - Capacitance is read from the imaginary part of the current only.
-   * - The n-well came out at 1.11 pF, against the 0.6 to 0.9 pF budget.
-     - The budget left out most of the p-well to deep n-well junction
-       (0.42 pF) that the n-well also sees.
-     - Taken as measured. A strike on the n-well gives 0.96 mV/fC at the
-       P sense gate against 1.33 mV/fC on the N side (detect bench, tt).
+   * - The n-well came out at an effective 0.95 pF (1.05 mV/fC, detect bench,
+       tt), above the 0.6 to 0.9 pF budget.
+     - The budget left out most of the p-well to deep n-well junction that
+       the n-well also sees.
+     - Taken as measured. A strike on the n-well gives 0.98 mV/fC at the
+       P sense gate against 1.30 mV/fC on the N side (detect bench, tt).
    * - The LFSR workload moved the p-well by up to 29 mV and the n-well by
        up to 49 mV at the clock edges, against an 8 mV budget (hold bench).
      - Every flip-flop's clock inverters switch together on each edge, and
@@ -306,8 +308,8 @@ measured it.
    * - 1
      - Current comparator at node A with a PMOS source, a differential-pair
        clamp holding A near the next stage's trip point, trim on VB.
-     - N 2.64 ns tt, 3.27 ns ss, 3.57 ns ff; P 3.47 ns tt (unit bench,
-       0.75 pF ideal well).
+     - N 2.64 ns tt, 3.27 ns ss, 3.57 ns ff; P 3.47 ns tt (scratch unit
+       bench during design with a 0.75 pF ideal well, not kept).
    * - 2
      - Trim moved to the reference side, steered units, own cascode bias;
        P restore as a transmission gate and an NMOS keeper.

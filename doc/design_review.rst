@@ -66,7 +66,8 @@ The findings, their severity, the fix and the covering run are listed below.
      - 3.25 um plate (23 fF). The crossings of high capacitance at 1.98 V and
        low capacitance at 1.62 V still miss with a drive from VDD.
      - ``inject`` bench at the three corners, printing the MIM value. The
-       crossings were run outside CI (52.6 and 30.9 fC) and are listed.
+       crossings were run once in the injector's scratch decks during
+       design (52.6 and 30.9 fC, decks not kept) and are listed as pending.
    * - R6
      - The AC-coupled sense gate is still settling when the search runs, so
        a part lands one code too sensitive.

@@ -53,10 +53,10 @@ detect, hold, inject, quiescent, keeper and mismatch) and by
 | Mismatch samples with a valid code, N / P | 16 of 16 / 16 of 16 | 16 of 16 / 16 of 16 | 16 of 16 / 16 of 16 | mismatch |
 | Mismatch samples that catch 50 fC, N / P | 16 of 16 / 15 of 16 | 16 of 16 / 13 of 16 | 16 of 16 / 16 of 16 | mismatch |
 
-The monitored p-well measures 0.79 pF and the n-well with the deep n-well
-1.11 pF to AC ground, from the fixture's AC analysis at tt. At ff the 37.3 fC
-test charge does not set the N flag, since the N-sensor's smallest caught
-charge there is 42 fC.
+The well steps per fC at tt put the effective capacitance of a strike at
+0.70 pF on the p-well and 0.95 pF on the n-well with its deep n-well (detect
+bench). At ff the 37.3 fC test charge does not set the N flag, since the
+N-sensor's smallest caught charge there is 42 fC (inject and detect benches).
 
 ## 2 Use
 
