@@ -50,8 +50,8 @@ xmvb9   RS9  VB VDD  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=
 * holds VB against the kick of the restore switch, which the replica alone takes microseconds to undo
 xcvb    VB VSS             sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Cascode and keeper bias, one Vgs below a copy of the replica. It may reach VSS at 1.62 V and -40 C,
-* which both devices tolerate.
+* Cascode bias, one Vgs below a copy of the replica. It may reach VSS at 1.62 V and -40 C,
+* which the cascode tolerates.
 xmcf    VCAS VN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmk3    VCAS VCAS VBC VBC  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcr    VBC VBC VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
