@@ -86,6 +86,17 @@ are from the schematic unless a note says otherwise.
        150 ps pulse fell between two time points.
      - Each strike carries a marker source whose corners run through the
        pulse, so the steps land on it.
+   * - The inject bench's run was voided by a checkvalid warning.
+     - In an ngspice ``if`` condition a name built as ``mim_{$side}_ff`` is
+       not expanded, although ``let`` and ``meas`` expand it.
+     - The value is copied to a plain vector before the ``if``.
+   * - ``make thresholds`` stopped at ss on a fatal BSIM parameter check of a
+       bias device.
+     - The bench runner gave ngspice no start-up file, so the kit ran without
+       HSPICE compatibility, and it left out the corner's specialised cells
+       and linear resistor models.
+     - The runner writes a ``.spiceinit`` with ``ngbehavior=hsa`` in its
+       folder and includes the same corner files as the sign-off runs.
    * - A failed start-up measure voided the startup run instead of failing it.
      - A measure that other lines use must be listed as allowed to fail.
      - The bench lists ``start`` in ``may_fail`` and prints
