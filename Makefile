@@ -63,8 +63,7 @@ detect: views
 
 # Trip point at every code, outside CI
 thresholds: tools
-	mkdir -p $(BUILD)/thresholds
-	tclsh scripts/run_deck.tcl benches/thresholds.sp $(CORNER) $(BUILD)/thresholds
+	signoff sim $(CONFIG) thresholds --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Checks

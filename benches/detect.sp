@@ -25,7 +25,18 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 .param code_n    = 1
 .param code_p    = 1
 
+* event times of the first run, as vectors for the measures
+.csparam t_n = {t_n}
+.csparam t_p = {t_p}
+.csparam t_n_large = {t_n_large}
+.csparam t_p_large = {t_p_large}
+.csparam t_end = {t_end}
+.csparam clock_stop = {clock_stop}
+.csparam q_n = {q_n}
+.csparam q_p = {q_p}
+
 .include include/search_bench.sp
+.include include/read_code.sp
 
 xblock   vdd_aux 0 well_n well_p ndrain pdrain monitored_block
 
@@ -33,13 +44,17 @@ xblock   vdd_aux 0 well_n well_p ndrain pdrain monitored_block
 rinj_n   inj_n 0 1k
 rinj_p   inj_p 0 1k
 
-* clear after each detection, the second one promptly after a large strike
+* clear 1 us after each 50 fC strike, then 40 ns after each large strike
 vclear   clear 0  pwl(0 0
-+        116u 0 116.0001u {vdd} 116.1u {vdd} 116.1001u 0
-+        119u 0 119.0001u {vdd} 119.1u {vdd} 119.1001u 0
++        {t_n+1u} 0 {t_n+1.0001u} {vdd} {t_n+1.1u} {vdd} {t_n+1.1001u} 0
++        {t_p+1u} 0 {t_p+1.0001u} {vdd} {t_p+1.1u} {vdd} {t_p+1.1001u} 0
 +        {t_n_large+40n} 0 {t_n_large+40.1n} {vdd} {t_n_large+100n} {vdd} {t_n_large+100.1n} 0
 +        {t_n_large+1.9u} 0 {t_n_large+1.9001u} {vdd} {t_n_large+2u} {vdd} {t_n_large+2.0001u} 0
 +        {t_p_large+40n} 0 {t_p_large+40.1n} {vdd} {t_p_large+100n} {vdd} {t_p_large+100.1n} 0)
+
+* marker edge 1.5 ns after the N strike, the known answer of the latency measure
+vreference reference_edge 0  pwl(0 0 {t_n+1.5n-1p} 0 {t_n+1.5n+1p} 1)
+rreference reference_edge 0  1meg
 
 * ----------------------------------------------------------------------------
 * Strikes
@@ -60,38 +75,51 @@ xrepeat_p   well_p pdrain  strike q={q_strike} time={t_p_large+1u}
 
 .control
 set num_threads=1
-save v(vdd) v(det_n) v(det_p) v(done) v(defective_n) v(defective_p)
-+ v(trim_n3) v(trim_n2) v(trim_n1) v(trim_n0) v(trim_p3) v(trim_p2) v(trim_p1) v(trim_p0)
+save v(vdd) v(det_n) v(det_p) v(done) v(code_n) v(code_p) v(valid_n) v(valid_p)
 + v(well_n) v(well_p) v(xtop.xsense_n.g) v(xtop.xsense_n.vb) v(xtop.xsense_p.g) v(xtop.xsense_p.vb)
-+ v(xtop.xsense_n.a) v(xtop.xsense_p.a)
-tran 10n 126u 0 50n
++ v(xtop.xsense_n.a) v(xtop.xsense_p.a) v(reference_edge)
+tran 10n $&t_end 0 50n
 rusage time
 
+* measure windows
+let t_read = t_n - 5u
+let t_quiet_n = t_n - 1u
+let t_before_n = t_n - 10n
+let t_before_p = t_p - 10n
+let t_caught_n = t_n + 5n
+let t_caught_p = t_p + 5n
+let t_clear_n = t_n + 1u
+let t_clear_p = t_p + 1u
+let t_repeat_n = t_n_large + 1u
+let t_repeat_p = t_p_large + 1u
+let t_caught_repeat_n = t_repeat_n + 5n
+let t_caught_repeat_p = t_repeat_p + 5n
+let t_settled = clock_stop
+let t_gate = t_n - 100n
+let t_well_n0 = t_n - 1n
+let t_well_n1 = t_n + 0.6n
+let t_well_p0 = t_p - 1n
+let t_well_p1 = t_p + 0.6n
+
 * supply and search result
-meas tran supply find v(vdd) at=110u
+meas tran supply find v(vdd) at=$&t_read
 let half = supply / 2
 meas tran t_done when v(done)=$&half rise=1
-meas tran done_late find v(done) at=110u
-let code_n = 0
-let code_p = 0
-foreach bit 3 2 1 0
-  meas tran level_n$bit find v(trim_n$bit) at=110u
-  meas tran level_p$bit find v(trim_p$bit) at=110u
-end
-let code_n = 8*(level_n3 gt half) + 4*(level_n2 gt half) + 2*(level_n1 gt half) + (level_n0 gt half)
-let code_p = 8*(level_p3 gt half) + 4*(level_p2 gt half) + 2*(level_p1 gt half) + (level_p0 gt half)
-meas tran defective_n_level find v(defective_n) at=110u
-meas tran defective_p_level find v(defective_p) at=110u
+meas tran done_late find v(done) at=$&t_read
+meas tran code_n find v(code_n) at=$&t_read
+meas tran code_p find v(code_p) at=$&t_read
+let code_n = floor(code_n + 0.5)
+let code_p = floor(code_p + 0.5)
 echo "n_code = $&code_n"
 echo "p_code = $&code_p"
 
 * sense gate against its replica, after the search and before the strike
 let gate_n = v(xtop.xsense_n.g) - v(xtop.xsense_n.vb)
 let gate_p = v(xtop.xsense_p.g) - v(xtop.xsense_p.vb)
-meas tran n_offset_done find gate_n at=55u
-meas tran p_offset_done find gate_p at=55u
-meas tran n_offset_strike find gate_n at=114.9u
-meas tran p_offset_strike find gate_p at=114.9u
+meas tran n_offset_done find gate_n at=$&t_settled
+meas tran p_offset_done find gate_p at=$&t_settled
+meas tran n_offset_strike find gate_n at=$&t_gate
+meas tran p_offset_strike find gate_p at=$&t_gate
 let n_offset_done_mv = n_offset_done * 1000
 let p_offset_done_mv = p_offset_done * 1000
 let n_offset_strike_mv = n_offset_strike * 1000
@@ -102,32 +130,32 @@ echo "n_gate_offset_strike_mv = $&n_offset_strike_mv"
 echo "p_gate_offset_strike_mv = $&p_offset_strike_mv"
 
 * well and gate steps per fC, 0.6 ns after each strike
-meas tran well_n_before find v(well_n) at=114.999u
-meas tran well_n_after find v(well_n) at=115.0006u
-meas tran gate_n_before find v(xtop.xsense_n.g) at=114.999u
-meas tran gate_n_after find v(xtop.xsense_n.g) at=115.0006u
-meas tran well_p_before find v(well_p) at=117.999u
-meas tran well_p_after find v(well_p) at=118.0006u
-meas tran gate_p_before find v(xtop.xsense_p.g) at=117.999u
-meas tran gate_p_after find v(xtop.xsense_p.g) at=118.0006u
-let n_well_mv_per_fc = (well_n_after - well_n_before) * 1000 / 50
-let n_gate_mv_per_fc = (gate_n_after - gate_n_before) * 1000 / 50
-let p_well_mv_per_fc = (well_p_before - well_p_after) * 1000 / 50
-let p_gate_mv_per_fc = (gate_p_before - gate_p_after) * 1000 / 50
+meas tran well_n_before find v(well_n) at=$&t_well_n0
+meas tran well_n_after find v(well_n) at=$&t_well_n1
+meas tran gate_n_before find v(xtop.xsense_n.g) at=$&t_well_n0
+meas tran gate_n_after find v(xtop.xsense_n.g) at=$&t_well_n1
+meas tran well_p_before find v(well_p) at=$&t_well_p0
+meas tran well_p_after find v(well_p) at=$&t_well_p1
+meas tran gate_p_before find v(xtop.xsense_p.g) at=$&t_well_p0
+meas tran gate_p_after find v(xtop.xsense_p.g) at=$&t_well_p1
+let n_well_mv_per_fc = (well_n_after - well_n_before) * 1e-12 / q_n
+let n_gate_mv_per_fc = (gate_n_after - gate_n_before) * 1e-12 / q_n
+let p_well_mv_per_fc = (well_p_before - well_p_after) * 1e-12 / q_p
+let p_gate_mv_per_fc = (gate_p_before - gate_p_after) * 1e-12 / q_p
 echo "n_well_mv_per_fc = $&n_well_mv_per_fc"
 echo "n_gate_mv_per_fc = $&n_gate_mv_per_fc"
 echo "p_well_mv_per_fc = $&p_well_mv_per_fc"
 echo "p_gate_mv_per_fc = $&p_gate_mv_per_fc"
 
 * flags
-meas tran det_n_early max v(det_n) from=114u to=114.99u
-meas tran det_p_early max v(det_p) from=114u to=114.99u
-meas tran det_n_strike max v(det_n) from=115u to=115.005u
-meas tran det_p_during_n max v(det_p) from=115u to=116u
-meas tran det_p_strike max v(det_p) from=118u to=118.005u
-meas tran det_n_during_p max v(det_n) from=118u to=119u
-meas tran det_n_repeat max v(det_n) from=122u to=122.005u
-meas tran det_p_repeat max v(det_p) from=125u to=125.005u
+meas tran det_n_early max v(det_n) from=$&t_quiet_n to=$&t_before_n
+meas tran det_p_early max v(det_p) from=$&t_quiet_n to=$&t_before_p
+meas tran det_n_strike max v(det_n) from=$&t_n to=$&t_caught_n
+meas tran det_p_during_n max v(det_p) from=$&t_n to=$&t_clear_n
+meas tran det_p_strike max v(det_p) from=$&t_p to=$&t_caught_p
+meas tran det_n_during_p max v(det_n) from=$&t_p to=$&t_clear_p
+meas tran det_n_repeat max v(det_n) from=$&t_repeat_n to=$&t_caught_repeat_n
+meas tran det_p_repeat max v(det_p) from=$&t_repeat_p to=$&t_caught_repeat_p
 let n_detect = (det_n_strike gt half) * (det_n_early lt half)
 let p_detect = (det_p_strike gt half) * (det_p_early lt half)
 let n_other = det_n_during_p lt half
@@ -141,38 +169,45 @@ echo "p_other_clear = $&n_other"
 echo "n_redetect_after_clear = $&n_repeat"
 echo "p_redetect_after_clear = $&p_repeat"
 
-* latency from the peak of the strike current to the flag at VDD/2
+* Latency from the peak of the strike current to the flag at VDD/2. Each
+* interval is measured as one trig-targ difference, because a time read near
+* 115 us keeps only 7 digits.
 let peak = 5p * 150p / 145p * ln(30)
 let t_det_n = -1
 let t_det_p = -1
-meas tran t_det_n when v(det_n)=$&half rise=1 from=115u
-meas tran t_det_p when v(det_p)=$&half rise=1 from=118u
+meas tran t_det_n trig at=$&t_n targ v(det_n) val=$&half rise=1 td=$&t_n
+meas tran t_det_p trig at=$&t_p targ v(det_p) val=$&half rise=1 td=$&t_p
 let n_latency_ns = 999
 let p_latency_ns = 999
 if n_detect * (t_det_n gt 0)
-  let n_latency_ns = (t_det_n - 115u - peak) * 1e9
+  let n_latency_ns = (t_det_n - peak) * 1e9
 end
 if p_detect * (t_det_p gt 0)
-  let p_latency_ns = (t_det_p - 118u - peak) * 1e9
+  let p_latency_ns = (t_det_p - peak) * 1e9
 end
 echo "n_latency_ns = $&n_latency_ns"
 echo "p_latency_ns = $&p_latency_ns"
 
+* known answer of the interval measure, a marker edge 1.5 ns after the N strike
+meas tran t_reference trig at=$&t_n targ v(reference_edge) val=0.5 rise=1 td=$&t_n
+let latency_reference_ns = t_reference * 1e9
+echo "latency_reference_ns = $&latency_reference_ns"
+
 * node A slew, from its idle level to half of it
-meas tran a_n_idle find v(xtop.xsense_n.a) at=114.999u
-meas tran a_p_idle find v(xtop.xsense_p.a) at=117.999u
+meas tran a_n_idle find v(xtop.xsense_n.a) at=$&t_before_n
+meas tran a_p_idle find v(xtop.xsense_p.a) at=$&t_before_p
 let a_n_half = a_n_idle / 2
 let a_p_half = (supply + a_p_idle) / 2
 let t_a_n = -1
 let t_a_p = -1
-meas tran t_a_n when v(xtop.xsense_n.a)=$&a_n_half fall=1 from=115u to=115.01u
-meas tran t_a_p when v(xtop.xsense_p.a)=$&a_p_half rise=1 from=118u to=118.01u
-if t_a_n gt 0
-  let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - 115u - peak) * 1e9)
+meas tran t_a_n trig at=$&t_n targ v(xtop.xsense_n.a) val=$&a_n_half fall=1 td=$&t_n
+meas tran t_a_p trig at=$&t_p targ v(xtop.xsense_p.a) val=$&a_p_half rise=1 td=$&t_p
+if (t_a_n gt 0) * (t_a_n lt 10n)
+  let n_node_a_slew_v_per_ns = a_n_half / ((t_a_n - peak) * 1e9)
   echo "n_node_a_slew_v_per_ns = $&n_node_a_slew_v_per_ns"
 end
-if t_a_p gt 0
-  let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - 118u - peak) * 1e9)
+if (t_a_p gt 0) * (t_a_p lt 10n)
+  let p_node_a_slew_v_per_ns = (a_p_half - a_p_idle) / ((t_a_p - peak) * 1e9)
   echo "p_node_a_slew_v_per_ns = $&p_node_a_slew_v_per_ns"
 end
 * ----------------------------------------------------------------------------
@@ -195,13 +230,20 @@ if p_detect eq 0
 end
 set n_load = "$&code_n"
 set p_load = "$&code_p"
+
+* bisection timing: load at t_test, clock stops, one strike on each well
+set bisect_stop = 43.5u
+set bisect_quiet = 43u
+set bisect_n = 44u
+set bisect_p = 45u
+set bisect_end = 45.1u
 alterparam bisect = 1
 alterparam code_n = $n_load
 alterparam code_p = $p_load
-alterparam clock_stop = 43.5u
+alterparam clock_stop = $bisect_stop
 alterparam clock_restart = 1
-alterparam t_n = 44u
-alterparam t_p = 45u
+alterparam t_n = $bisect_n
+alterparam t_p = $bisect_p
 repeat 5
   let n_middle = ($n_low + $n_high) / 2
   let p_middle = ($p_low + $p_high) / 2
@@ -210,13 +252,17 @@ repeat 5
   alterparam q_n = $n_middle
   alterparam q_p = $p_middle
   reset
-  tran 10n 45.1u 0 50n
-  meas tran bisect_supply find v(vdd) at=43u
+  tran 10n $bisect_end 0 50n
+  let caught_n = $bisect_n + 5n
+  let caught_p = $bisect_p + 5n
+  let before_n = $bisect_n - 10n
+  let before_p = $bisect_p - 10n
+  meas tran bisect_supply find v(vdd) at=$bisect_quiet
   let bisect_half = bisect_supply / 2
-  meas tran bisect_n_early max v(det_n) from=43u to=43.99u
-  meas tran bisect_p_early max v(det_p) from=43u to=44.99u
-  meas tran bisect_n max v(det_n) from=44u to=44.005u
-  meas tran bisect_p max v(det_p) from=45u to=45.005u
+  meas tran bisect_n_early max v(det_n) from=$bisect_quiet to=$&before_n
+  meas tran bisect_p_early max v(det_p) from=$bisect_quiet to=$&before_p
+  meas tran bisect_n max v(det_n) from=$bisect_n to=$&caught_n
+  meas tran bisect_p max v(det_p) from=$bisect_p to=$&caught_p
   let n_caught = (bisect_n_early lt bisect_half) * (bisect_n gt bisect_half)
   let p_caught = (bisect_p_early lt bisect_half) * (bisect_p gt bisect_half)
   if n_caught

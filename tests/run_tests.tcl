@@ -7,7 +7,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases $here/cases
 source $root/benches/include/make_block.tcl
-source $root/scripts/run_deck.tcl
 
 set passed 0
 set failed 0
@@ -73,17 +72,6 @@ check "missing extraction fails" {$code != 0 && [string match "*cannot read*" $o
 
 lassign [run_make_block $cases/garbled] code output
 check "garbled extraction fails" {$code != 0 && [string match "*unparsed*" $output]}
-
-# ----------------------------------------------------------------------------
-# Figures of a bench log
-# ----------------------------------------------------------------------------
-
-set figures [log_figures $cases/deck.log]
-check "three figures, in order" {[dict keys $figures] eq "n_trip_mv_code01 n_trip_mv_code02 p_trip_mv_code01"}
-check "value of a figure"       {[near [dict get $figures n_trip_mv_code02] 71.25]}
-check "negative exponent form"  {[near [dict get $figures p_trip_mv_code01] -3.5]}
-check "log with no figure fails" {[catch {log_figures $cases/deck_empty.log}]}
-check "missing log fails"        {[catch {log_figures $cases/no_such.log}]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
