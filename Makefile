@@ -4,6 +4,7 @@
 
 BUILD    ?= build
 CONFIG   := signoff/tbics.toml
+CONFIGS  := signoff/tbics.toml signoff/sense.toml
 CORNER   ?= tt_1v80_27c
 FIXTURE_CELLS := dfxtp_1 nand2_1 nor2_1 inv_2 a21oi_1 mux2_1 xnor2_1 clkbuf_4 inv_1
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,8 +75,10 @@ script-test:
 
 test: views logic-test synth-check script-test signoff
 
+# Every configuration is run whole, even after one fails.
 signoff:
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -32,6 +32,8 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 .csparam t_p_large = {t_p_large}
 .csparam t_end = {t_end}
 .csparam clock_stop = {clock_stop}
+.csparam t_test = {t_test}
+.csparam t_armed = {t_armed}
 .csparam q_n = {q_n}
 .csparam q_p = {q_p}
 
@@ -112,6 +114,15 @@ let code_n = floor(code_n + 0.5)
 let code_p = floor(code_p + 0.5)
 echo "n_code = $&code_n"
 echo "p_code = $&code_p"
+
+* no flag between the end of the power-up hold and the search
+let t_asked = t_test - 10n
+meas tran det_n_powerup max v(det_n) from=$&t_armed to=$&t_asked
+meas tran det_p_powerup max v(det_p) from=$&t_armed to=$&t_asked
+let n_powerup_clear = det_n_powerup lt half
+let p_powerup_clear = det_p_powerup lt half
+echo "n_clear_after_powerup = $&n_powerup_clear"
+echo "p_clear_after_powerup = $&p_powerup_clear"
 
 * sense gate against its replica, after the search and before the strike
 let gate_n = v(xtop.xsense_n.g) - v(xtop.xsense_n.vb)

@@ -17,6 +17,9 @@ Hold bench: trim search, then 1 us of the LFSR workload at 50 MHz
 .param t_work        = 115u
 .param t_end         = 116.5u
 
+.csparam t_work = {t_work}
+.csparam t_end = {t_end}
+
 .include include/search_bench.sp
 
 xblock   vdd_aux 0 well_n well_p ndrain pdrain block_clock monitored_block_lfsr
@@ -33,16 +36,22 @@ rwork    work_clock block_clock 100
 .control
 set num_threads=1
 save v(vdd) v(done) v(det_n) v(det_p) v(well_n) v(well_p)
-+ v(xblock.q1) v(xblock.q2) v(xblock.q32)
-tran 10n 116.5u 0 50n
++ v(xtop.xsense_n.a) v(xtop.xsense_p.a) v(xblock.q1) v(xblock.q2) v(xblock.q32)
+tran 10n $&t_end 0 50n
 rusage time
-meas tran supply find v(vdd) at=110u
+
+* measure windows
+let t_read = t_work - 5u
+let t_before = t_work - 10n
+let t_stop = t_work + 1.02u
+
+meas tran supply find v(vdd) at=$&t_read
 let half = supply / 2
-meas tran done_level find v(done) at=110u
-meas tran det_n_before max v(det_n) from=110u to=114.99u
-meas tran det_p_before max v(det_p) from=110u to=114.99u
-meas tran det_n_work max v(det_n) from=115u to=116.5u
-meas tran det_p_work max v(det_p) from=115u to=116.5u
+meas tran done_level find v(done) at=$&t_read
+meas tran det_n_before max v(det_n) from=$&t_read to=$&t_before
+meas tran det_p_before max v(det_p) from=$&t_read to=$&t_before
+meas tran det_n_work max v(det_n) from=$&t_work to=$&t_end
+meas tran det_p_work max v(det_p) from=$&t_work to=$&t_end
 let armed = (done_level gt half) * (det_n_before lt half) * (det_p_before lt half)
 let n_hold = armed * (det_n_work lt half)
 let p_hold = armed * (det_p_work lt half)
@@ -50,12 +59,12 @@ echo "n_hold = $&n_hold"
 echo "p_hold = $&p_hold"
 
 * peak well step at the clock edges, in each sensor's detect direction and against it
-meas tran well_n_base find v(well_n) at=114.99u
-meas tran well_p_base find v(well_p) at=114.99u
-meas tran well_n_high max v(well_n) from=115u to=116.02u
-meas tran well_n_low min v(well_n) from=115u to=116.02u
-meas tran well_p_high max v(well_p) from=115u to=116.02u
-meas tran well_p_low min v(well_p) from=115u to=116.02u
+meas tran well_n_base find v(well_n) at=$&t_before
+meas tran well_p_base find v(well_p) at=$&t_before
+meas tran well_n_high max v(well_n) from=$&t_work to=$&t_stop
+meas tran well_n_low min v(well_n) from=$&t_work to=$&t_stop
+meas tran well_p_high max v(well_p) from=$&t_work to=$&t_stop
+meas tran well_p_low min v(well_p) from=$&t_work to=$&t_stop
 let n_well_up_mv = (well_n_high - well_n_base) * 1000
 let n_well_down_mv = (well_n_base - well_n_low) * 1000
 let p_well_down_mv = (well_p_base - well_p_low) * 1000
@@ -65,9 +74,48 @@ echo "n_well_step_other_mv = $&n_well_down_mv"
 echo "p_well_step_detect_mv = $&p_well_down_mv"
 echo "p_well_step_other_mv = $&p_well_up_mv"
 
+* Width of the excursions beyond 10 mV in the detect direction: the longest
+* one and the time spent there in the whole microsecond.
+let excursion_n = v(well_n) - well_n_base
+let excursion_p = well_p_base - v(well_p)
+foreach side n p
+  let longest = 0
+  let crossing = 1
+  let more = 1
+  while more
+    let t_rise = -1
+    let t_fall = -1
+    meas tran t_rise when excursion_{$side}=0.01 rise=$&crossing from=$&t_work to=$&t_stop
+    meas tran t_fall when excursion_{$side}=0.01 fall=$&crossing from=$&t_rise to=$&t_stop
+    if (t_rise gt 0) * (t_fall gt t_rise) * (crossing lt 200)
+      let width = t_fall - t_rise
+      if width gt longest
+        let longest = width
+      end
+      let crossing = crossing + 1
+    else
+      let more = 0
+    end
+  end
+  let longest_ns = longest * 1e9
+  let count = crossing - 1
+  echo "{$side}_excursion_longest_ns = $&longest_ns"
+  echo "{$side}_excursions_over_10mv = $&count"
+end
+
+* node A's largest move toward its trip from its idle level
+meas tran a_n_idle find v(xtop.xsense_n.a) at=$&t_before
+meas tran a_p_idle find v(xtop.xsense_p.a) at=$&t_before
+meas tran a_n_low min v(xtop.xsense_n.a) from=$&t_work to=$&t_stop
+meas tran a_p_high max v(xtop.xsense_p.a) from=$&t_work to=$&t_stop
+let n_node_a_mv = (a_n_idle - a_n_low) * 1000
+let p_node_a_mv = (a_p_high - a_p_idle) * 1000
+echo "n_node_a_excursion_mv = $&n_node_a_mv"
+echo "p_node_a_excursion_mv = $&p_node_a_mv"
+
 * the register must shift, or nothing was exercised
-meas tran q1_swing pp v(xblock.q1) from=115u to=116.02u
-meas tran q32_swing pp v(xblock.q32) from=115u to=116.02u
+meas tran q1_swing pp v(xblock.q1) from=$&t_work to=$&t_stop
+meas tran q32_swing pp v(xblock.q32) from=$&t_work to=$&t_stop
 let shifting = (q1_swing gt half) * (q32_swing gt half)
 echo "lfsr_shifting = $&shifting"
 .endc

@@ -1,6 +1,6 @@
 Mismatch bench: trim search and one 50 fC strike per well
 * ----------------------------------------------------------------------------
-* mismatch.sp  Searched codes and detection of one mismatch sample
+* mismatch.sp  Searched codes, detection and latency of one mismatch sample
 * ----------------------------------------------------------------------------
 
 .include include/monitored_block.sp
@@ -17,59 +17,89 @@ Mismatch bench: trim search and one 50 fC strike per well
 .param code_n        = 1
 .param code_p        = 1
 .param q_strike      = 50f
+.param t_n           = 115u
+.param t_p           = 118u
+.param t_end         = 119u
+
+.csparam t_n = {t_n}
+.csparam t_p = {t_p}
+.csparam t_end = {t_end}
 
 .include include/search_bench.sp
+.include include/read_code.sp
 
 xblock   vdd_aux 0 well_n well_p ndrain pdrain monitored_block
 rinj_n   inj_n 0 1k
 rinj_p   inj_p 0 1k
-vclear   clear 0  pwl(0 0 116u 0 116.0001u {vdd} 116.1u {vdd} 116.1001u 0)
+vclear   clear 0  pwl(0 0 {t_n+1u} 0 {t_n+1.0001u} {vdd} {t_n+1.1u} {vdd} {t_n+1.1001u} 0)
 
-xstrike_n  ndrain well_n  strike q={q_strike} time=115u
-xstrike_p  well_p pdrain  strike q={q_strike} time=118u
+xstrike_n  ndrain well_n  strike q={q_strike} time={t_n}
+xstrike_p  well_p pdrain  strike q={q_strike} time={t_p}
 
 .control
 set num_threads=1
-save v(vdd) v(det_n) v(det_p) v(done) v(defective_n) v(defective_p)
-+ v(trim_n3) v(trim_n2) v(trim_n1) v(trim_n0) v(trim_p3) v(trim_p2) v(trim_p1) v(trim_p0)
+save v(vdd) v(det_n) v(det_p) v(code_n) v(code_p) v(valid_n) v(valid_p)
 + v(xtop.xsense_n.vb) v(xtop.xsense_p.vb)
-tran 10n 119u 0 50n
+tran 10n $&t_end 0 50n
 rusage time
 
-meas tran supply find v(vdd) at=110u
+* measure windows
+let t_read = t_n - 5u
+let t_quiet = t_n - 1u
+let t_before_n = t_n - 10n
+let t_before_p = t_p - 10n
+let t_caught_n = t_n + 5n
+let t_caught_p = t_p + 5n
+let t_replica = t_n - 100n
+
+meas tran supply find v(vdd) at=$&t_read
 let half = supply / 2
-meas tran done_level find v(done) at=110u
-meas tran defective_n_level find v(defective_n) at=110u
-meas tran defective_p_level find v(defective_p) at=110u
-foreach bit 3 2 1 0
-  meas tran level_n$bit find v(trim_n$bit) at=110u
-  meas tran level_p$bit find v(trim_p$bit) at=110u
-end
-let code_n = 8*(level_n3 gt half) + 4*(level_n2 gt half) + 2*(level_n1 gt half) + (level_n0 gt half)
-let code_p = 8*(level_p3 gt half) + 4*(level_p2 gt half) + 2*(level_p1 gt half) + (level_p0 gt half)
-let n_valid = (done_level gt half) * (defective_n_level lt half) * (code_n gt 0)
-let p_valid = (done_level gt half) * (defective_p_level lt half) * (code_p gt 0)
+meas tran code_n find v(code_n) at=$&t_read
+meas tran code_p find v(code_p) at=$&t_read
+meas tran valid_n find v(valid_n) at=$&t_read
+meas tran valid_p find v(valid_p) at=$&t_read
+let code_n = floor(code_n + 0.5)
+let code_p = floor(code_p + 0.5)
+let n_valid = valid_n gt 0.5
+let p_valid = valid_p gt 0.5
 echo "n_code = $&code_n"
 echo "p_code = $&code_p"
 echo "n_code_valid = $&n_valid"
 echo "p_code_valid = $&p_valid"
 
 * replica level before the strike, moved by the sample's mismatch
-meas tran replica_n find v(xtop.xsense_n.vb) at=114.9u
-meas tran replica_p find v(xtop.xsense_p.vb) at=114.9u
+meas tran replica_n find v(xtop.xsense_n.vb) at=$&t_replica
+meas tran replica_p find v(xtop.xsense_p.vb) at=$&t_replica
 let n_replica_mv = replica_n * 1000
 let p_replica_mv = (supply - replica_p) * 1000
 echo "n_replica_mv = $&n_replica_mv"
 echo "p_replica_mv = $&p_replica_mv"
 
-meas tran det_n_early max v(det_n) from=114u to=114.99u
-meas tran det_p_early max v(det_p) from=114u to=117.99u
-meas tran det_n_strike max v(det_n) from=115u to=115.005u
-meas tran det_p_strike max v(det_p) from=118u to=118.005u
+* flags, with the latency beside each as a trig-targ difference
+meas tran det_n_early max v(det_n) from=$&t_quiet to=$&t_before_n
+meas tran det_p_early max v(det_p) from=$&t_quiet to=$&t_before_p
+meas tran det_n_strike max v(det_n) from=$&t_n to=$&t_caught_n
+meas tran det_p_strike max v(det_p) from=$&t_p to=$&t_caught_p
 let n_detect = n_valid * (det_n_early lt half) * (det_n_strike gt half)
 let p_detect = p_valid * (det_p_early lt half) * (det_p_strike gt half)
 echo "n_detect_50fc = $&n_detect"
 echo "p_detect_50fc = $&p_detect"
+
+let peak = 5p * 150p / 145p * ln(30)
+let t_det_n = -1
+let t_det_p = -1
+meas tran t_det_n trig at=$&t_n targ v(det_n) val=$&half rise=1 td=$&t_n
+meas tran t_det_p trig at=$&t_p targ v(det_p) val=$&half rise=1 td=$&t_p
+let n_latency_ns = 999
+let p_latency_ns = 999
+if n_detect * (t_det_n gt 0)
+  let n_latency_ns = (t_det_n - peak) * 1e9
+end
+if p_detect * (t_det_p gt 0)
+  let p_latency_ns = (t_det_p - peak) * 1e9
+end
+echo "n_latency_ns = $&n_latency_ns"
+echo "p_latency_ns = $&p_latency_ns"
 .endc
 
 .end

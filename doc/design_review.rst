@@ -8,9 +8,11 @@ TBICS Design Review Findings
 The plan of the sensor pair was reviewed before design work by reviewers who
 had only the requirements and the plan. Each finding below was worked through
 as a concrete failing case. A second set of cases (C1 to C3) was found later by
-reading the plan against the specification. The table gives the fix and the
-testbench or run that covers each finding. Items whose covering run is not
-built yet are listed in ``signoff/pending``.
+reading the plan against the specification. The first circuit was then read
+from its netlists and from the waveforms of its benches (V1 to V11), and its
+budgets were recomputed on the measured wells (B1 to B5). The table gives the
+fix and the testbench or run that covers each finding. Items whose covering
+run is not built yet are listed in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -117,3 +119,83 @@ The findings, their severity, the fix and the covering run are listed below.
        longest well-tie time constant.
      - ``detect`` bench: 150 fC, a prompt clear, then 50 fC on each well
        (rows ``redetect_n`` and ``redetect_p``).
+   * - V1
+     - Latency figures were quantized to 0.1 ns, because a ``meas`` result near 115 us keeps 7 significant digits.
+     - minor
+     - Every short interval is one trig-targ measure from the strike time, and a marker edge 1.5 ns after the N strike is read the same way as a known answer.
+     - ``detect`` bench, row ``latency_measure`` (1.499 to 1.501 ns).
+   * - V2
+     - Latency 3.5 to 3.9 ns on the P-sensor and 2.28 ns on the N-sensor at ff. Node A idled 270 to 430 mV from regeneration and slewed on about 0.5 uA of surplus, while each clamp tail drew 0.6 uA.
+     - serious
+     - Sensors redesigned (see the design notes, latency attempts).
+     - ``detect`` bench at every corner (rows ``latency_n``, ``latency_p``), node A slew printed.
+   * - V3
+     - The P mismatch misses were detections later than the 5 ns window.
+     - minor
+     - The window stays. Each sample prints its latency as a trig-targ difference beside its flag.
+     - ``mismatch`` bench, figures ``n_latency_ns`` and ``p_latency_ns``.
+   * - V4
+     - The P trim range ended at the slow corner, and P codes spread over ten codes under mismatch.
+     - serious
+     - Sensors redesigned with the trip-setting devices sized for matching.
+     - ``mismatch`` bench printing each sample's code; ``make thresholds`` at three corners.
+   * - V5
+     - A deck runner of the project's own repeated the sign-off command's corner set-up and figure reading.
+     - minor
+     - The runner and its tests are removed. The threshold sweep is a bench of ``signoff/tbics.toml`` with no row, run by ``make thresholds``.
+     - ``make thresholds``.
+   * - V6
+     - A deck rerun by hand without the sign-off start-up file gave other device behaviour.
+     - minor
+     - Figures in the notes and README come from ``signoff run`` or ``signoff sim`` only.
+     - Every figure names its run.
+   * - V7
+     - The activity peaks on the wells had no width and no node A figure.
+     - serious
+     - The hold bench prints the longest excursion beyond 10 mV, the number of such excursions, and node A's largest move toward its trip.
+     - ``hold`` bench at every corner.
+   * - V8
+     - Bench event times were typed as literals in each measure window, and two benches read the searched code with the same lines.
+     - minor
+     - Event times are derived from each deck's parameters, and the code is read through one probe include.
+     - Every bench.
+   * - V9
+     - A code searched at 27 C flagged with no strike at -40 C and missed 50 fC at 105 C on the N-sensor.
+     - serious
+     - Sensors redesigned so that the step and the remaining offset share one temperature behaviour.
+     - ``make thresholds`` prints the trip per code at -40, 27 and 105 C.
+   * - V10
+     - Both flags rose at the first latch release after power-up, before the bias had settled.
+     - serious
+     - The trim search holds both latch resets for 1024 cycles (20.5 us) after reset, and a search or load asked for meanwhile starts after the wait.
+     - ``detect`` bench rows ``powerup_clear_n`` and ``powerup_clear_p``; ``powerup`` bench rows ``powerup_n`` and ``powerup_p`` (TEST 2 us after the supply ramp gives the settled codes); logic testbench power-up cases.
+   * - V11
+     - The idle fixture's wells were 1.65 to 1.71 times lighter than the all-transistor block's, so every detect figure was optimistic.
+     - serious
+     - The lumped fixture carries the gate-edge sidewall and the transistors' body capacitance, calibrated against the all-transistor block.
+     - ``calibrate`` bench at every corner, rows within 5 %.
+   * - B1
+     - The one-code back-off with 12 mV steps left the n-well threshold above what 50 fC drives at ss.
+     - serious
+     - Steps of 6 to 8 mV in the landing window and at most 4 mV of drift.
+     - ``make thresholds`` at three corners; ``detect`` and ``mismatch`` latency.
+   * - B2
+     - Activity spikes rival a 50 fC strike on the n-well in amplitude.
+     - serious
+     - Node A regenerates after 0.3 to 0.4 fC, which rejects a sub-ns spike.
+     - ``hold`` bench node A excursion on the calibrated fixture.
+   * - B3
+     - The quiescent budget failed at typical with a PTAT sense current and the clamp tails.
+     - serious
+     - Sense current flat over process and temperature near 1 uA, no clamp tail.
+     - ``quiescent`` bench at tt.
+   * - B4
+     - The trim window could not hold process, temperature and 4 sigma of the P offset.
+     - serious
+     - Window of 11 steps, offset sigma at most 7 mV from the kit's mismatch coefficients.
+     - ``mismatch`` bench codes; ``make thresholds`` steps.
+   * - B5
+     - An all-transistor fixture in every bench would take 190 to 270 CPU-minutes.
+     - serious
+     - It runs only in the calibration bench; the other benches use the lumped fixture matched to it within 5 %.
+     - ``calibrate`` bench and CI wall time.

@@ -36,6 +36,12 @@ module trim_search (
     // sense gate to a displaced well and leave the sensor blind.
     localparam logic [4:0] LONG_RESET  = 5'd25;
 
+    // The bias takes up to about 10 us to start at ss and -40 C after the
+    // supply ramp, and a latch released earlier flags on its own. Both latch
+    // resets are held for 1024 cycles (20.5 us) after reset, and a search or
+    // a load asked for meanwhile starts once the wait is over.
+    localparam logic [10:0] SETTLE_CYCLES = 11'd1024;
+
     typedef enum logic [1:0] {
         IDLE,
         STEP,
@@ -58,6 +64,19 @@ module trim_search (
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------
+    // Power-up settling wait
+    // ------------------------------------------------------------------------
+
+    logic [10:0] settle_count;
+    logic        settled;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)          settle_count <= SETTLE_CYCLES;
+        else if (!settled)     settle_count <= settle_count - 1'b1;
+
+    assign settled = (settle_count == '0);
 
     // ------------------------------------------------------------------------
     // Input synchronisers
@@ -87,8 +106,29 @@ module trim_search (
             load_last  <= load;
         end
 
+    logic test_pending;
+    logic load_pending;
+    logic test_start;
+    logic load_start;
+
     assign test_rise = test_sync[1] & ~test_sync[2];
     assign load_rise = load & ~load_last;
+
+    // requests that arrive during the settling wait
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            test_pending <= 1'b0;
+            load_pending <= 1'b0;
+        end else if (!settled) begin
+            test_pending <= test_pending | test_rise;
+            load_pending <= load_pending | (load_rise & ~test_rise & ~test_pending);
+        end else begin
+            test_pending <= 1'b0;
+            load_pending <= 1'b0;
+        end
+
+    assign test_start = settled & (test_rise | test_pending);
+    assign load_start = settled & ~test_start & (load_rise | load_pending);
     assign flag_n    = det_n_sync[1];
     assign flag_p    = det_p_sync[1];
 
@@ -120,11 +160,13 @@ module trim_search (
         hold_next = (hold_count != 0) ? hold_count - 1'b1 : 5'd0;
         case (state)
             IDLE:
-                if (test_rise) begin
+                if (!settled) begin
+                    hold_next = LONG_RESET;
+                end else if (test_start) begin
                     // Let a long reset that is still running finish first.
                     if (hold_count <= STEP_RESET)
                         hold_next = STEP_RESET;
-                end else if (load_rise || clear) begin
+                end else if (load_start || clear) begin
                     hold_next = LONG_RESET;
                 end
             WATCH:
@@ -162,7 +204,7 @@ module trim_search (
         end else begin
             case (state)
                 IDLE: begin
-                    if (test_rise) begin
+                    if (test_start) begin
                         state       <= STEP;
                         busy        <= 1'b1;
                         done        <= 1'b0;
@@ -174,7 +216,7 @@ module trim_search (
                         finished_p  <= 1'b0;
                         trim_n      <= CODE_FIRST;
                         trim_p      <= CODE_FIRST;
-                    end else if (load_rise) begin
+                    end else if (load_start) begin
                         state       <= FINISH;
                         busy        <= 1'b1;
                         done        <= 1'b0;

@@ -4,6 +4,10 @@
 * The including deck sets vdd, t_test, clock_stop, clock_restart, bisect,
 * code_n and code_p, drives the node clear and places the monitored block.
 
+* logic reset release, and the end of the search's power-up hold with margin
+.param t_rstn  = 2u
+.param t_armed = {t_rstn + 1100*20n}
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -36,7 +40,7 @@ xsearch vdd_aux 0 clock_on rstn test clear load cn3 cn2 cn1 cn0 cp3 cp2 cp1 cp0 
 * codes with 0001 within 20 ns.
 vclock   clock_on 0  pwl(0 {vdd} {clock_stop} {vdd} {clock_stop+10n} 0
 +                        {clock_restart} 0 {clock_restart+10n} {vdd})
-vreset   rstn 0  pwl(0 0 2u 0 2.1u {vdd})
+vreset   rstn 0  pwl(0 0 {t_rstn} 0 {t_rstn+100n} {vdd})
 
 * A search starts on test, or a stored code is applied on load.
 vtest    test 0  pwl(0 0 {t_test} 0 {t_test+100p} {vdd*(1-bisect)})

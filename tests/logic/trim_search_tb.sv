@@ -53,7 +53,8 @@ module trim_search_tb;
     localparam int  LONG_RESET = 25;
     localparam int  CODE_SPAN  = 36;
     localparam int  SYNC_START = 3;
-    localparam int  TIMEOUT    = 1000;
+    localparam int  SETTLE     = 1024;
+    localparam int  TIMEOUT    = 3000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -309,8 +310,39 @@ module trim_search_tb;
             next_edge();
             count++;
         end
-        report("reset: latch reset held 25 cycles after synchronised release",
-               count == LONG_RESET + 2, $sformatf("held %0d edges", count));
+        report("reset: latch reset held through the settling wait and 25 cycles more",
+               count == SETTLE + LONG_RESET + 2, $sformatf("held %0d edges", count));
+
+        // search asked for during the settling wait
+        rst_n = 1'b0;
+        cycles(3);
+        set_sensors(9, 6);
+        #7 rst_n = 1'b1;
+        cycles(100);
+        start_search(edges);
+        ok = (trim_n == expect_code(9)) && (trim_p == expect_code(6))
+           && !defective_n && !defective_p && done && !busy;
+        report("power-up: a search asked for during the settling wait lands right", ok,
+               $sformatf("trim %b/%b defective %b/%b", trim_n, trim_p, defective_n, defective_p));
+        reference = SETTLE - 100 + LONG_RESET + CODE_SPAN * codes_visited(9, 6) + LONG_RESET;
+        ok = (edges > SETTLE - 100) && (edges <= reference);
+        report("power-up: the search starts only once the wait is over", ok,
+               $sformatf("done after %0d edges, at most %0d", edges, reference));
+
+        // load asked for during the settling wait
+        rst_n = 1'b0;
+        cycles(3);
+        #7 rst_n = 1'b1;
+        cycles(200);
+        code_n_in = 4'b1001;
+        code_p_in = 4'b0101;
+        pulse_load();
+        count = 0;
+        await_done(count);
+        ok = (trim_n == 4'b1001) && (trim_p == 4'b0101) && !defective_n && !defective_p
+           && (count > SETTLE - 250) && !det_n && !det_p;
+        report("power-up: a load during the settling wait is applied once it ends", ok,
+               $sformatf("trim %b/%b done after %0d edges", trim_n, trim_p, count));
 
         // landing codes
         for (int i = 0; i < 5; i++) begin
@@ -506,6 +538,7 @@ module trim_search_tb;
         load = 1'b0;
         report("reset: test and load held high through a reset start nothing", ok,
                $sformatf("busy %b done %b trim %b/%b", busy, done, trim_n, trim_p));
+        wait (!rst_latch_n);
         set_sensors(10, 3);
         start_search(edges);
         check_search("reset: test works again once it has fallen", 10, 3, edges);
