@@ -75,7 +75,9 @@ echo "p_well_step_detect_mv = $&p_well_down_mv"
 echo "p_well_step_other_mv = $&p_well_up_mv"
 
 * Width of the excursions beyond 10 mV in the detect direction: the longest
-* one and the time spent there in the whole microsecond.
+* one and how many there were. Each width is one trig-targ measure, because a
+* time read near 115 us keeps only 7 digits. The well rests below 10 mV at
+* t_work, so its k-th fall closes its k-th rise.
 let excursion_n = v(well_n) - well_n_base
 let excursion_p = well_p_base - v(well_p)
 foreach side n p
@@ -83,12 +85,9 @@ foreach side n p
   let crossing = 1
   let more = 1
   while more
-    let t_rise = -1
-    let t_fall = -1
-    meas tran t_rise when excursion_{$side}=0.01 rise=$&crossing from=$&t_work to=$&t_stop
-    meas tran t_fall when excursion_{$side}=0.01 fall=$&crossing from=$&t_rise to=$&t_stop
-    if (t_rise gt 0) * (t_fall gt t_rise) * (crossing lt 200)
-      let width = t_fall - t_rise
+    let width = -1
+    meas tran width trig excursion_{$side} val=0.01 rise=$&crossing td=$&t_work targ excursion_{$side} val=0.01 fall=$&crossing td=$&t_work
+    if (width gt 0) * (crossing lt 200)
       if width gt longest
         let longest = width
       end

@@ -95,12 +95,23 @@ are from the schematic unless a note says otherwise.
      - The bench runner gave ngspice no start-up file, so the kit ran without
        HSPICE compatibility, and it left out the corner's specialised cells
        and linear resistor models.
-     - The runner writes a ``.spiceinit`` with ``ngbehavior=hsa`` in its
-       folder and includes the same corner files as the sign-off runs.
+     - The runner was then given the start-up file and the corner files. It
+       has since been replaced by a bench of ``signoff/tbics.toml`` run by
+       ``signoff sim``.
    * - A failed start-up measure voided the startup run instead of failing it.
      - A measure that other lines use must be listed as allowed to fail.
      - The bench lists ``start`` in ``may_fail`` and prints
        ``bias_started = 0``.
+   * - The threshold sweep at three temperatures ran every pass at the
+       corner's temperature.
+     - ``reset`` returns the circuit to the deck's temperature, so an
+       ``option temp`` placed before it is lost.
+     - Each pass calls ``reset`` first and then sets the temperature.
+   * - The hold bench counted no excursion beyond 10 mV on the p-well,
+       although the saved waveform held 51 of them (hold bench, tt).
+     - Each width was taken as the difference of two ``when`` results near
+       115 us, which keep 7 digits, so a 0.1 ns excursion read as zero width.
+     - Each width is one trig-targ measure.
 
 1.3 Bias and injectors
 ----------------------
