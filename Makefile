@@ -11,7 +11,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check detect thresholds test script-test \
+.PHONY: all views tools fixture fixture-check detect thresholds crossings test script-test \
         signoff pending clean
 
 all: views detect
@@ -65,6 +65,12 @@ detect: views
 # Trip point at every code, outside CI
 thresholds: tools
 	signoff sim $(CONFIG) thresholds --corner $(CORNER)
+
+# Each block's shortest bench at the corner crossings, outside CI
+CROSSINGS := ss_1v62_105c,ff_1v98_m40c,ff_1v62_105c,sf_1v80_m40c,sf_1v80_105c,fs_1v80_m40c,fs_1v80_105c,ss_1v62_m40c_rc_low,ff_1v98_105c_rc_high
+crossings: views
+	signoff sim benches/crossings/crossings.toml startup inject keeper detect \
+		--corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 # ---------------------------------------------------------------------------
 # Checks
