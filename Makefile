@@ -11,7 +11,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check detect thresholds crossings test script-test \
+.PHONY: all views tools fixture fixture-check detect thresholds crossings window-hold test script-test \
         signoff pending clean
 
 all: views detect
@@ -69,8 +69,13 @@ thresholds: tools
 # Each block's shortest bench at the corner crossings, outside CI
 CROSSINGS := ss_1v62_105c,ff_1v98_m40c,ff_1v62_105c,sf_1v80_m40c,sf_1v80_105c,fs_1v80_m40c,fs_1v80_105c,ss_1v62_m40c_rc_low,ff_1v98_105c_rc_high
 crossings: views
-	signoff sim benches/crossings/crossings.toml startup inject keeper detect \
+	signoff sim benches/extended/extended.toml startup inject keeper detect \
 		--corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# Hold with the codes of 16 mismatch samples, outside CI
+window-hold: views
+	signoff sim benches/extended/extended.toml hold_window --corner tt_1v80_27c \
+		--samples 16 -j 4 --out $(BUILD)/window_hold
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -1,4 +1,4 @@
-Hold bench: trim search, then 1 us of the LFSR workload at 50 MHz
+* Hold bench: trim search, then 1 us of the LFSR workload at 50 MHz
 * ----------------------------------------------------------------------------
 * hold.sp  Non-detect under 50 MHz logic activity
 * ----------------------------------------------------------------------------
@@ -21,6 +21,7 @@ Hold bench: trim search, then 1 us of the LFSR workload at 50 MHz
 .csparam t_end = {t_end}
 
 .include include/search_bench.sp
+.include include/read_code.sp
 
 xblock   vdd_aux 0 well_n well_p ndrain pdrain block_clock monitored_block_lfsr
 vclear   clear 0 0
@@ -35,7 +36,7 @@ rwork    work_clock block_clock 100
 
 .control
 set num_threads=1
-save v(vdd) v(done) v(det_n) v(det_p) v(well_n) v(well_p)
+save v(vdd) v(done) v(det_n) v(det_p) v(well_n) v(well_p) v(code_n) v(code_p)
 + v(xtop.xsense_n.a) v(xtop.xsense_p.a) v(xblock.q1) v(xblock.q2) v(xblock.q32)
 tran 10n $&t_end 0 50n
 rusage time
@@ -48,6 +49,12 @@ let t_stop = t_work + 1.02u
 meas tran supply find v(vdd) at=$&t_read
 let half = supply / 2
 meas tran done_level find v(done) at=$&t_read
+meas tran code_n find v(code_n) at=$&t_read
+meas tran code_p find v(code_p) at=$&t_read
+let code_n = floor(code_n + 0.5)
+let code_p = floor(code_p + 0.5)
+echo "n_code = $&code_n"
+echo "p_code = $&code_p"
 meas tran det_n_before max v(det_n) from=$&t_read to=$&t_before
 meas tran det_p_before max v(det_p) from=$&t_read to=$&t_before
 meas tran det_n_work max v(det_n) from=$&t_work to=$&t_end
