@@ -6,6 +6,7 @@ BUILD    ?= build
 CONFIG   := signoff/tbics.toml
 CORNER   ?= tt_1v80_27c
 FIXTURE_CELLS := dfxtp_1 nand2_1 nor2_1 inv_2 a21oi_1 mux2_1 xnor2_1 clkbuf_4 inv_1
+FIXTURE_FILES := monitored_block.sp block_cells.sp block_transistors.sp
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
@@ -45,10 +46,10 @@ $(BUILD)/fixture/monitored_block.sp: benches/include/extract_cells.tcl benches/i
 	tclsh benches/include/make_block.tcl $(BUILD)/fixture/cells $(BUILD)/fixture
 
 fixture: $(BUILD)/fixture/monitored_block.sp
-	cp $(BUILD)/fixture/monitored_block.sp $(BUILD)/fixture/block_cells.sp benches/include/
+	cp $(addprefix $(BUILD)/fixture/,$(FIXTURE_FILES)) benches/include/
 
 fixture-check: $(BUILD)/fixture/monitored_block.sp
-	@for file in monitored_block.sp block_cells.sp; do \
+	@for file in $(FIXTURE_FILES); do \
 		cmp -s $(BUILD)/fixture/$$file benches/include/$$file || \
 		{ echo "benches/include/$$file differs from the one rebuilt in $(BUILD)/fixture: run make fixture" >&2; exit 1; }; \
 	done

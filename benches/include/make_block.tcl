@@ -65,12 +65,14 @@ proc read_geometry {path} {
     return [list [expr {($x1 - $x0) * $scale}] [expr {($ny0 - $y0) * $scale}] [expr {($y1 - $y0) * $scale}]]
 }
 
-# Junction sums of one cell: n+ on VGND, n+ on signals, p+ on VPWR, p+ on signals
+# Junction sums of one cell: n+ on VGND, n+ on signals, p+ on VPWR, p+ on
+# signals. The edge is the junction's side along the gate, one device width.
 proc junctions {devices} {
     set sums [dict create]
     foreach key {n_rail n_signal p_rail p_signal} {
-        dict set sums $key area 0.0
-        dict set sums $key perimeter 0.0
+        foreach part {area perimeter edge} {
+            dict set sums $key $part 0.0
+        }
     }
     foreach device $devices {
         lassign $device name drain gate source bulk model ad pd as ps w l
@@ -80,19 +82,21 @@ proc junctions {devices} {
             set key ${kind}_[expr {$node eq $rail ? "rail" : "signal"}]
             dict set sums $key area [expr {[dict get $sums $key area] + $area}]
             dict set sums $key perimeter [expr {[dict get $sums $key perimeter] + $perimeter}]
+            dict set sums $key edge [expr {[dict get $sums $key edge] + $w}]
         }
     }
     return $sums
 }
 
-# Signal nodes of idle logic sit at either rail, taken as half at each.
+# Junction sums of a set of cells, as a dict of cell counts
 proc lumped {counts} {
     global sums
     set total [dict create]
     foreach key {n_rail n_signal p_rail p_signal} {
-        foreach part {area perimeter} {
+        foreach part {area perimeter edge} {
             set value 0.0
             dict for {cell count} $counts {
+                if {![info exists sums($cell)]} { fail "no junction sums for $cell" }
                 set value [expr {$value + $count * [dict get $sums($cell) $key $part]}]
             }
             dict set total $key $part $value
@@ -112,30 +116,72 @@ proc diode {handle name anode cathode model area perimeter} {
     }
 }
 
-# Each lumped junction is the drain of an off transistor whose terminals all
-# sit on the junction's node. The kit's n+ diode fails the transient as the
-# supply ramps, and the transistor also carries the kit's own junction model.
-proc junction {handle name node well model area perimeter} {
-    puts $handle "$name $node $node $node $well $model w=0.42 l=0.15 ad=[number $area] pd=[number $perimeter] as=0 ps=0"
+# Each lump is one wide kit transistor standing for many of the block's, with
+# its gate on a rail, because the kit's n+ diode fails the transient as the
+# supply ramps. BSIM takes w of each side's perimeter as gate edge (0.238 fF/um
+# against 0.037 on the field side), so the width is half the gate-edge width
+# of the junctions carried, which also gives the transistors' body capacitance.
+proc lump {handle name node gate well model width area perimeter} {
+    if {$width <= 0 || $area < 0 || $perimeter < 2.0 * $width} {
+        fail "$name: no room for width $width in area $area and perimeter $perimeter"
+    }
+    set half_area [number [expr {$area / 2.0}]]
+    set half_perimeter [number [expr {$perimeter / 2.0}]]
+    puts $handle [format "%-22s %-5s %-5s %-5s %-6s %-28s w=%-9s l=0.15 ad=%-9s pd=%-9s as=%-9s ps=%s" \
+        $name $node $gate $node $well $model [number $width] $half_area $half_perimeter $half_area $half_perimeter]
 }
 
-proc diodes {handle prefix counts} {
+# Idle logic is taken with half its signal nodes and half its gates high. An
+# on device has both junctions at its own rail, an off one either at its own
+# rail or, for half the signal junctions, at the far rail.
+proc lumps {handle prefix counts} {
     set total [lumped $counts]
-    foreach {key well model node} {
-        n_rail     WELL_N sky130_fd_pr__nfet_01v8     VSSB
-        p_rail     WELL_P sky130_fd_pr__pfet_01v8_hvt VDDB
+    foreach {kind well model near far} {
+        n WELL_N sky130_fd_pr__nfet_01v8     VSSB VDDB
+        p WELL_P sky130_fd_pr__pfet_01v8_hvt VDDB VSSB
     } {
-        junction $handle x${prefix}_$key $node $well $model [dict get $total $key area] [dict get $total $key perimeter]
+        set rail   [dict get $total ${kind}_rail]
+        set signal [dict get $total ${kind}_signal]
+        set near_area      [expr {[dict get $rail area] + [dict get $signal area] / 2.0}]
+        set near_perimeter [expr {[dict get $rail perimeter] + [dict get $signal perimeter] / 2.0}]
+        set near_width     [expr {([dict get $rail edge] + [dict get $signal edge] / 2.0) / 2.0}]
+        set on_width       [expr {([dict get $rail edge] + [dict get $signal edge]) / 4.0}]
+        if {$near_width <= 0} { fail "$prefix: no $kind junctions to lump" }
+        set off_width      [expr {$near_width - $on_width}]
+        set on_share       [expr {$on_width / $near_width}]
+        lump $handle x${prefix}_${kind}_on $near $far $well $model $on_width \
+            [expr {$near_area * $on_share}] [expr {$near_perimeter * $on_share}]
+        lump $handle x${prefix}_${kind}_off $near $near $well $model $off_width \
+            [expr {$near_area * (1.0 - $on_share)}] [expr {$near_perimeter * (1.0 - $on_share)}]
+        lump $handle x${prefix}_${kind}_far $far $near $well $model [expr {[dict get $signal edge] / 4.0}] \
+            [expr {[dict get $signal area] / 2.0}] [expr {[dict get $signal perimeter] / 2.0}]
     }
-    foreach {key well model} {
-        n_signal WELL_N sky130_fd_pr__nfet_01v8
-        p_signal WELL_P sky130_fd_pr__pfet_01v8_hvt
-    } {
-        set area [expr {[dict get $total $key area] / 2.0}]
-        set perimeter [expr {[dict get $total $key perimeter] / 2.0}]
-        junction $handle x${prefix}_${key}_high VDDB $well $model $area $perimeter
-        junction $handle x${prefix}_${key}_low VSSB $well $model $area $perimeter
+}
+
+# Cell inputs tied to the rails by the bits of the instance index, clocks low,
+# outputs left open. Returns the nets and the next unused bit of the index.
+proc tie_nets {ports index output} {
+    set nets {}
+    set bit 0
+    foreach port $ports {
+        switch -- $port {
+            VGND    { lappend nets VSSB }
+            VPWR    { lappend nets VDDB }
+            VNB     { lappend nets WELL_N }
+            VPB     { lappend nets WELL_P }
+            CLK     { lappend nets VSSB }
+            X - Y - Q { lappend nets $output }
+            default {
+                lappend nets [expr {($index >> $bit) & 1 ? "VDDB" : "VSSB"}]
+                incr bit
+            }
+        }
     }
+    foreach net {VSSB VDDB WELL_N WELL_P} {
+        if {$net ni $nets} { fail "ports '$ports' have no $net" }
+    }
+    if {$output ni $nets} { fail "ports '$ports' have no output" }
+    return [list $nets $bit]
 }
 
 proc common {handle} {
@@ -259,7 +305,7 @@ set block_perimeter [expr {2.0 * ($row_width + $block_height)}]
 
 set handle [open $out/monitored_block.sp w]
 puts $handle $banner
-puts $handle "* monitored_block.sp  Junction load of the 256-cell block"
+puts $handle "* monitored_block.sp  Well load of the 256-cell block"
 puts $handle $banner
 puts $handle "* Generated by make_block.tcl from Magic extraction of the kit's layouts."
 puts $handle "* Do not edit: run make fixture."
@@ -271,7 +317,8 @@ puts $handle [format "* %-28s %10.1f um" "p-well perimeter" $pwell_perimeter]
 puts $handle [format "* %-28s %10.1f um, %d rows" "row width" $row_width $rows]
 set idle [lumped [dict replace $mix inv_2 [expr {[dict get $mix inv_2] - 2}]]]
 foreach key {n_rail n_signal p_rail p_signal} {
-    puts $handle [format "* %-28s %10.2f um2 %10.2f um" "$key junctions" [dict get $idle $key area] [dict get $idle $key perimeter]]
+    puts $handle [format "* %-28s %10.2f um2 %10.2f um %10.2f um gate edge" "$key junctions" \
+        [dict get $idle $key area] [dict get $idle $key perimeter] [dict get $idle $key edge]]
 }
 puts $handle ""
 puts $handle ".include block_cells.sp"
@@ -296,16 +343,22 @@ puts $handle $banner
 puts $handle ".subckt monitored_block VDD VSS WELL_N WELL_P NDRAIN PDRAIN"
 common $handle
 puts $handle ""
-puts $handle "* junctions of the other 254 cells"
-diodes $handle idle [dict replace $mix inv_2 [expr {[dict get $mix inv_2] - 2}]]
+puts $handle "* the other 254 cells as wide transistors, half of them on, each w half"
+puts $handle "* the gate edge of its junctions"
+lumps $handle idle [dict replace $mix inv_2 [expr {[dict get $mix inv_2] - 2}]]
 puts $handle ".ends monitored_block"
 
 # workload block
 set nands [expr {$lfsr_bits / 2}]
+
+# The taps and the clock buffer come on top of the mix, so the lumps give up
+# their share and both blocks load the wells alike.
 set rest [dict replace $mix \
-    dfxtp_1 [expr {[dict get $mix dfxtp_1] - $lfsr_bits}] \
-    nand2_1 [expr {[dict get $mix nand2_1] - $nands}] \
-    inv_2   [expr {[dict get $mix inv_2] - 2}]]
+    dfxtp_1  [expr {[dict get $mix dfxtp_1] - $lfsr_bits}] \
+    nand2_1  [expr {[dict get $mix nand2_1] - $nands}] \
+    inv_2    [expr {[dict get $mix inv_2] - 2}] \
+    xnor2_1  -3 \
+    clkbuf_4 -1]
 puts $handle ""
 puts $handle $banner
 puts $handle "* Block running the LFSR workload"
@@ -334,9 +387,37 @@ for {set pair 0} {$pair < $nands} {incr pair} {
     puts $handle "xfanout$pair Q$a Q[expr {$a + 1}] VSSB WELL_N WELL_P VDDB FANOUT$pair block_nand2_1"
 }
 puts $handle ""
-puts $handle ""
-puts $handle "* junctions of the other cells"
-diodes $handle rest $rest
+puts $handle "* the other cells less the taps and clock buffer, as in the idle block"
+lumps $handle rest $rest
 puts $handle ".ends monitored_block_lfsr"
 close $handle
-puts "make_block: wrote $out/block_cells.sp and $out/monitored_block.sp"
+
+# ----------------------------------------------------------------------------
+# Block with every cell at transistor level
+# ----------------------------------------------------------------------------
+
+set handle [open $out/block_transistors.sp w]
+puts $handle $banner
+puts $handle "* block_transistors.sp  The 256-cell block at transistor level"
+puts $handle $banner
+puts $handle "* Generated by make_block.tcl from Magic extraction of the kit's layouts."
+puts $handle "* Do not edit: run make fixture. Include it after monitored_block.sp, which"
+puts $handle "* holds the cells and the well models."
+puts $handle ""
+puts $handle ".subckt monitored_block_transistors VDD VSS WELL_N WELL_P NDRAIN PDRAIN"
+common $handle
+dict for {cell count} [dict replace $mix inv_2 [expr {[dict get $mix inv_2] - 2}]] {
+    puts $handle ""
+    puts $handle "* $cell"
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [tie_nets $ports($cell) $index OUT_${cell}_$index] nets bit
+        set subckt block_$cell
+        if {$cell eq "dfxtp_1"} {
+            append subckt _seed[expr {($index >> $bit) & 1}]
+        }
+        puts $handle "x${cell}_$index $nets $subckt"
+    }
+}
+puts $handle ".ends monitored_block_transistors"
+close $handle
+puts "make_block: wrote block_cells.sp, monitored_block.sp and block_transistors.sp in $out"
