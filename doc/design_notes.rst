@@ -53,6 +53,24 @@ are from the schematic unless a note says otherwise.
        workload, which suggests that the peaks are short against the
        latch's decision time. The hold bench prints the peaks.
 
+   * - The idle fixture's wells were 1.65 to 1.71 times lighter than those
+       of the block with all 256 cells at transistor level (0.64 against
+       1.08 pF on the p-well at tt), so every detect figure was optimistic.
+     - The lumped junctions (w = 0.42) put nearly the whole perimeter on the
+       field side (0.037 fF/um) instead of the gate side (0.238 fF/um), and
+       the transistors' own body capacitance was left out.
+     - Each well is loaded by three wide kit transistors with their gates on
+       the rails, whose width is half the gate-edge width of the junctions
+       they carry, so that BSIM splits the perimeter right and the channel
+       area adds the body capacitance. The calibration bench holds both
+       lumped variants within 2.3 % of the all-transistor block at the three
+       corners (``calibrate`` bench).
+   * - The first calibration run took 108 s of analysis time.
+     - The default sparse solver spent most of it reordering, with gmin
+       stepping, on the 256-cell block.
+     - The calibration deck uses KLU, which brings it to 11 to 25 s. It runs
+       no noise analysis, which KLU would break.
+
 1.2 Benches
 -----------
 
