@@ -8,205 +8,225 @@
 * Well tie and coupling
 * ---------------------------------------------------------------------------
 
-* 60 kohm gives 36 to 54 ns with 0.6 to 0.9 pF of well
-xrtie   WELL VDD VSS   sky130_fd_pr__res_high_po w=0.35 l=59.5
-* 200 fF keeps the gate above 0.91 of the well step
-xcc     G WELL         sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* 60 kohm gives 80 to 100 ns with the 1.4 to 1.7 pF n-well
+xrtie   WELL VDD VSS          sky130_fd_pr__res_high_po w=0.35 l=59.5
+* keeps the gate near 0.9 of the well step against the sense device
+xcc     G WELL                sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * ---------------------------------------------------------------------------
 * Bias mirrors
 * ---------------------------------------------------------------------------
 
-* pin contract with the bias block
-xmb0    BIAS BIAS VDD VDD  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* five in series take one fifth of I_B for the NMOS rail
-xmb1    VN BIAS NB1 VDD    sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb2    NB1 BIAS NB2 VDD   sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb3    NB2 BIAS NB3 VDD   sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb4    NB3 BIAS NB4 VDD   sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb5    NB4 BIAS VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit NMOS, 40 nA
-xmn0    VN VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pin contract with the bias block, 200 nA
+xmb0    BIAS BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four in series pass 50 nA to the NMOS unit rail
+xmb1    VN BIAS NB1 VDD       sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2    NB1 BIAS NB2 VDD      sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3    NB2 BIAS NB3 VDD      sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb4    NB3 BIAS VDD VDD      sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units in parallel, so each unit carries 12.5 nA
+xmn0    VN VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn1    VN VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn2    VN VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn3    VN VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------------------
-* Gate bias replica
+* Replica and trim ladder
 * ---------------------------------------------------------------------------
 
-* two units, 80 nA, straight into VB to keep the stack's headroom at 1.62 V and -40 C
-xmnf0   VB VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnf1   VB VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Ten copies of xms in series, so that xms idles near 0.8 uA and every ratio device of the
-* sensor stays in one model bin. Ratios across bins drift by several codes over corners.
-xmvb0   VB   VB RS1  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb1   RS1  VB RS2  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb2   RS2  VB RS3  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb3   RS3  VB RS4  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb4   RS4  VB RS5  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb5   RS5  VB RS6  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb6   RS6  VB RS7  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb7   RS7  VB RS8  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb8   RS8  VB RS9  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmvb9   RS9  VB VDD  VDD  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-* holds VB against the kick of the restore switch, which the replica alone takes microseconds to undo
-xcvb    VB VSS             sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* two sense units in series carry every ladder current, so the sense
+* device idles at twice that sum
+xmr0    VREP VREP RP1 VDD     sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmr1    RP1 VREP VDD VDD      sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
 
-* Cascode bias, one Vgs below a copy of the replica. It may reach VSS at 1.62 V and -40 C,
-* which the cascode tolerates.
-xmcf    VCAS VN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmk3    VCAS VCAS VBC VBC  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcr    VBC VBC VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* restore level, a fixed group of units below VREP
+xrf0    VREP RF1 VSS          sky130_fd_pr__res_high_po w=0.35 l=112
+xrf1    RF1 RF2 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrf2    RF2 RF3 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrf3    RF3 RF4 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrf4    RF4 VB VSS            sky130_fd_pr__res_high_po w=0.35 l=112
+xuf0    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf1    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf2    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf3    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf4    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf5    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuf6    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* holds VB against the charge of the restore switch
+xcvb    VB VSS                sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---------------------------------------------------------------------------
-* Trimmed reference
-* ---------------------------------------------------------------------------
+* reference gate level, one step per unit steered into the ladder
+xrt0    VREP RT1 VSS          sky130_fd_pr__res_high_po w=0.35 l=112
+xrt1    RT1 RT2 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrt2    RT2 RT3 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrt3    RT3 RT4 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
+xrt4    RT4 VR VSS            sky130_fd_pr__res_high_po w=0.35 l=112
 
-* The trim sets the pull-down of A and leaves VB alone, so G never has to follow a code change.
-* one unit, 40 nA
-xmnt    VR VN VSS VSS      sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* a copy of xmref
-xmtr    VR VR SR VDD       sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-xmref   VQ VR VDD VDD      sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
-* seven copies of xmu in series
-xmq0    VQ   VQ QS1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq1    QS1  VQ QS2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq2    QS2  VQ QS3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq3    QS3  VQ QS4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq4    QS4  VQ QS5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq5    QS5  VQ QS6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq6    QS6  VQ VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 400 kohm, each 10 nA unit moves the trip point by about 10 mV at 27 C
-xrt1    VDD RT1 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
-xrt2    RT1 RT2 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
-xrt3    RT2 RT3 VSS        sky130_fd_pr__res_high_po w=0.35 l=100
-xrt4    RT3 SR VSS         sky130_fd_pr__res_high_po w=0.35 l=100
-* wire estimates along the array
-cwsr    SR VSS 2f
-cwvn    VN VSS 2f
+* trim inverters
+xtb3p   TRIMB3 TRIM3 VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb3n   TRIMB3 TRIM3 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb2p   TRIMB2 TRIM2 VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb2n   TRIMB2 TRIM2 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb1p   TRIMB1 TRIM1 VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb1n   TRIMB1 TRIM1 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb0p   TRIMB0 TRIM0 VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtb0n   TRIMB0 TRIM0 VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* A unit is steered into SR while its bit is low, so code 1111 has none and is the most sensitive.
-* Units run all the time, because a unit that is switched off falls into triode and its channel
-* charge then kicks VN and every mirror on it for microseconds.
-xtb0p   TRIMB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb0n   TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb1p   TRIMB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb1n   TRIMB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb2p   TRIMB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb2n   TRIMB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb3p   TRIMB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtb3n   TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A unit sinks from VR while its bit is low and straight from VREP while it is
+* high, so the replica current never changes with the code. Units are never
+* switched off, because a unit that leaves saturation kicks VN for microseconds.
+* NMOS switches pass VR down to 0.55 V at ss and -40 C, where PMOS ones do not.
 * bit 0
-xu00    U00 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs00    U00 TRIM0 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd00    U00 TRIMB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu00    U00 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs00    VR TRIMB0 U00 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd00    VREP TRIM0 U00 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 1
-xu10    U10 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs10    U10 TRIM1 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd10    U10 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11    U11 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs11    U11 TRIM1 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd11    U11 TRIMB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu10    U10 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs10    VR TRIMB1 U10 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd10    VREP TRIM1 U10 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu11    U11 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs11    VR TRIMB1 U11 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd11    VREP TRIM1 U11 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 2
-xu20    U20 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs20    U20 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd20    U20 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu21    U21 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs21    U21 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd21    U21 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu22    U22 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs22    U22 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd22    U22 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu23    U23 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs23    U23 TRIM2 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd23    U23 TRIMB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu20    U20 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs20    VR TRIMB2 U20 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd20    VREP TRIM2 U20 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu21    U21 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs21    VR TRIMB2 U21 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd21    VREP TRIM2 U21 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu22    U22 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs22    VR TRIMB2 U22 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd22    VREP TRIM2 U22 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu23    U23 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs23    VR TRIMB2 U23 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd23    VREP TRIM2 U23 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bit 3
-xu30    U30 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs30    U30 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd30    U30 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu31    U31 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs31    U31 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd31    U31 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu32    U32 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs32    U32 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd32    U32 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu33    U33 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs33    U33 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd33    U33 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu34    U34 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs34    U34 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd34    U34 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu35    U35 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs35    U35 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd35    U35 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu36    U36 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs36    U36 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd36    U36 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu37    U37 VN VSS VSS     sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs37    U37 TRIM3 SR VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd37    U37 TRIMB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu30    U30 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs30    VR TRIMB3 U30 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd30    VREP TRIM3 U30 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu31    U31 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs31    VR TRIMB3 U31 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd31    VREP TRIM3 U31 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu32    U32 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs32    VR TRIMB3 U32 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd32    VREP TRIM3 U32 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu33    U33 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs33    VR TRIMB3 U33 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd33    VREP TRIM3 U33 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu34    U34 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs34    VR TRIMB3 U34 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd34    VREP TRIM3 U34 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu35    U35 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs35    VR TRIMB3 U35 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd35    VREP TRIM3 U35 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu36    U36 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs36    VR TRIMB3 U36 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd36    VREP TRIM3 U36 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xu37    U37 VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs37    VR TRIMB3 U37 VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd37    VREP TRIM3 U37 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Reference branch
+* ---------------------------------------------------------------------------
+
+* eight sense units in series at VR carry an eighth of the pull-down current
+xmp0    Q VR RQ1 VDD          sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp1    RQ1 VR RQ2 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp2    RQ2 VR RQ3 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp3    RQ3 VR RQ4 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp4    RQ4 VR RQ5 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp5    RQ5 VR RQ6 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp6    RQ6 VR RQ7 VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+xmp7    RQ7 VR VDD VDD        sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
+* eight pull-down units in series, the diode of the node A mirror
+xmq0    Q Q QS1 VSS           sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq1    QS1 Q QS2 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2    QS2 Q QS3 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3    QS3 Q QS4 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq4    QS4 Q QS5 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq5    QS5 Q QS6 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq6    QS6 Q QS7 VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq7    QS7 Q VSS VSS         sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Sense gate restore
 * ---------------------------------------------------------------------------
 
-* Transmission gate. VB spans 0.6 V (ss, -40 C) to 1.4 V (ff, 105 C), and
-* neither device alone passes both ends: the PMOS stays off at ss and cold.
-xmsw    G RSTB VB VDD      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmswn   G RST VB VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Keeper, an NMOS a quarter the strength of a diode that sits on VB and takes a
-* few nA from the BIAS line. The gate then stays one Vgs above VB at every corner,
-* where a PMOS keeper biased below VB ran out of headroom at 1.62 V and -40 C.
-xmkf    VK BIAS VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkd    VK VK VB VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk2    G VK VB VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Transmission gate, because VB spans 0.55 V (ss, -40 C) to 1.3 V (ff, 105 C)
+* and neither device alone passes both ends.
+xmsw    G RSTB VB VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmswn   G RST VB VSS          sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Keeper, an NMOS half the strength of a diode that sits on VB, so the
+* gate stays one Vgs above VB at every corner. The diode's 9 nA returns through
+* the restore ladder and is counted in its level.
+xmkf0   VK BIAS KF VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkf1   KF BIAS VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkd    VK VK VB VSS          sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmk2    G VK VB VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Cascode bias
+* ---------------------------------------------------------------------------
+
+* two diodes below VDD, one unit of current
+xmcf    VCAS VN VSS VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk3    VCAS VCAS VBC VBC     sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcr    VBC VBC VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sense path and latch
 * ---------------------------------------------------------------------------
 
-* five fingers of W/L 1.26
-xms     DS G VDD VDD       sky130_fd_pr__pfet_01v8 w=3.15 l=0.5 nf=5 ad=0.548 as=0.366 pd=5.2 ps=3.5
+* one unit, 1 uA at tt
+xms     DS G VDD VDD          sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
 * minimum, its drain is on node A
-xmc     A VCAS DS VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the trimmed pull-down, seven times the W/L of the stack
-xmu     A VQ VSS VSS       sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfb    A B VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmc     A VCAS DS VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* one pull-down unit
+xmu     A Q VSS VSS           sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfb    A B VDD VDD           sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire estimates
-cwa     A VSS 0.5f
-cwg     G VSS 0.5f
+cwa     A VSS                 0.5f
+cwg     G VSS                 0.5f
 
-* reset opens the source of xmd and leaves A to the clamp, so no rail level has to settle after reset
-xmd     B A DD VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmds    DD RSTB VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the idle pull-up of B
-xmdp    B BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrb    B RSTB VDD VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Clamp, a follower that feeds node A the surplus of the reference over the
+* sense current and lets go as the sense current takes over.
+xmcl    VDD VCL A VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* one unit of current for the clamp level
+xmpu    VPU VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpd    VPU VPU VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Clamp level, xmcl and xmd replicas at one unit. Two xmcl copies and four xmd
+* copies in series set node A about 0.1 V below the point where xmd takes over.
+xmlf    VCL VPU VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlk    VCL VCL KM VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlk1   VCL VCL KM VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmld0   KM KM KD1 VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmld1   KD1 KM KD2 VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmld2   KD2 KM KD3 VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmld3   KD3 KM VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* clamp reference, four copies of xmd at the current of xmdp
-xmdn0   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn1   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn2   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn3   N1 N1 VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnb    N1 BIAS VDD VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* clamp pair, feeds the surplus of xmu whenever A falls below N1
-xmcl    A A Z VDD          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmz     VSS N1 Z VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmt0    Z BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1    Z BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2    Z BIAS VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch input
+xmd     B A DD VSS            sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reset opens the source of xmd and holds B high
+xmds    DD RSTB VSS VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Short pull-up of two units. A long one coupled tens of fF of channel into B
+* and held it for nanoseconds.
+xmdp0   B VPU VDD VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdp1   B VPU VDD VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrb    B RSTB VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Reset and output buffer
 * ---------------------------------------------------------------------------
 
-xir1p   RSTB RST VDD VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xir1n   RSTB RST VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi2p    C B VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi2n    C B VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi3p    D C VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi3n    D C VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xir1p   RSTB RST VDD VDD      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xir1n   RSTB RST VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2p    C B VDD VDD           sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2n    C B VSS VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3p    D C VDD VDD           sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3n    D C VSS VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * drives a buf_2 input and 20 fF of wire
-xi4p    DET D VDD VDD      sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xi4n    DET D VSS VSS      sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xi4p    DET D VDD VDD         sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xi4n    DET D VSS VSS         sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
 .ends sense_p
