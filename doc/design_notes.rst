@@ -214,6 +214,34 @@ are from the schematic unless a note says otherwise.
      - Every bench starts the search 40 us after the supply ramp. A search
        started 2 us after the bias starts is listed as pending.
 
+   * - The third cut's N trip drifted 10 to 13 mV from -40 to 105 C at a
+       fixed code, against 4 mV (thresholds bench, tt, emulated wells).
+     - Both the trim unit and the sense current come from the bias block's
+       PTAT current, so the steps grow from 6.2 to 9.3 mV over temperature.
+     - None yet. A flat step needs a unit current with a CTAT part; the
+       obvious Vgs over R source needs about 20 Mohm of poly.
+   * - The third cut's sense devices were in moderate inversion: about 46 to
+       50 mV per e-fold on the NMOS and 58 mV on the PMOS near 1 uA, so a
+       30 to 40 mV gate step gave only 1.7 to 2 times the idle current.
+     - Weak inversion at 1 uA needs a W/L that loads the sense gate; wider
+       N units (w = 2) cut the coupling from 0.79 to 0.75 mV/fC and made the
+       latency worse.
+     - Kept at W/L 8 (N) and 12 (P); the latch, not the sense device, is the
+       part that is redesigned next.
+   * - A mirror of the latch input current fed back into node A gave no
+       regeneration gain (scratch strike deck, N).
+     - At tens of nA its gate node is slow, and A's falling edge couples
+       into it.
+     - Dropped.
+   * - A long-channel pull-up on B held B for nanoseconds (P, detect bench,
+       4.8 ns).
+     - Its channel coupled tens of fF into B.
+     - Two short units mirrored from one NMOS unit.
+   * - The keeper residual rose to 2.1 mV (N) and 1.3 mV (P) after the
+       replica feed was halved (keeper bench).
+     - The keeper's gate drive halved with it.
+     - The keeper devices were shortened from L = 8 to L = 4.
+
 1.5 Trim search
 ---------------
 
@@ -355,3 +383,16 @@ measured it.
        P restore as a transmission gate and an NMOS keeper.
      - N 1.78 ns tt, 1.98 ns ss, 2.28 ns ff; P 3.68 ns tt, 3.88 ns ss,
        3.48 ns ff (detect bench in ``signoff run``, schematic).
+   * - 3
+     - Third cut. N: the reference diode's source rides on a res_high_po
+       string that the trim units feed, so each unit moves the trip by the
+       same voltage; the clamp pair and its tails are replaced by a PMOS
+       follower that carries the reference's surplus. P: the restore level
+       and the reference gate hang from one shared replica through two equal
+       res_high_po ladders, a unit per step, and an NMOS follower clamps
+       node A. Both on the calibrated fixture.
+     - N 2.36 ns tt, 3.11 ns ss, 2.49 ns ff, 50 fC caught at every corner;
+       P 4.70 ns tt, 50 fC missed within 5 ns at ss and ff (detect bench,
+       ``signoff sim``, schematic). The latch turns over 0.4 V (N) and
+       about 150 mV past its static point (P) below where the clamp holds
+       node A, and its second stage runs at tens of nA.
