@@ -268,97 +268,134 @@ are from the schematic unless a note says otherwise.
 2 Trim steps
 ============
 
-The trip point of each sensor at every code, gate-referred, was taken with
-``make thresholds`` at tt, 1.80 V and 27 C, on the schematic with the bias
-block in place (second cut of the sensors). The bench ramps the well through
-the trip point after each reset, and reads 6 to 15 mV above the static trip
-because the latch decides on a moving ramp. The steps are therefore the
-figure to read.
+The trip point of each sensor at every code, gate-referred and positive
+toward the detect side, was taken by ``make thresholds`` (``signoff sim``,
+thresholds bench) at tt and 1.80 V on the schematic of the third cut, with
+the bias block in place, at -40, 27 and 105 C. The bench ramps the well, so
+its trip reads a few mV above the static one. The steps and the drift are
+the figures to read. At 27 C the N step is 7.4 to 8.4 mV from 1101 down to
+0001. The P step is 6.3 to 7.5 mV from 1101 down to 0111, but 12.5 mV from
+0111 to 0110 and 3.8 mV from 0101 to 0100, where the binary weights of its
+units part. Both sensors cross zero near the middle of the range. The drift at a fixed code is 7 to 13 mV from -40 to
+105 C, against the 4 mV budget, because the step follows the bias block's
+PTAT current.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 10 15 15 15 15 15 15
 
    * - Code
-     - N trip (mV)
-     - N step to next code (mV)
-     - P trip (mV)
-     - P step to next code (mV)
+     - N -40 C (mV)
+     - N 27 C (mV)
+     - N 105 C (mV)
+     - P -40 C (mV)
+     - P 27 C (mV)
+     - P 105 C (mV)
    * - 1111
-     - -71.7
-     - 7.1
-     - -54.2
-     - 13.2
+     - -48.5
+     - -55.7
+     - -62.9
+     - -21.0
+     - -27.4
+     - -39.9
    * - 1110
-     - -64.7
-     - 9.4
-     - -41.1
-     - 11.9
+     - -38.0
+     - -44.0
+     - -49.8
+     - -13.4
+     - -18.1
+     - -27.7
    * - 1101
-     - -55.2
-     - 13.9
-     - -29.2
-     - 11.2
+     - -31.3
+     - -35.9
+     - -39.8
+     - -8.1
+     - -10.9
+     - -17.4
    * - 1100
-     - -41.3
-     - 14.9
-     - -18.0
-     - 10.4
+     - -24.8
+     - -27.5
+     - -30.1
+     - -2.9
+     - -3.4
+     - -8.3
    * - 1011
-     - -26.4
-     - 13.7
-     - -7.6
-     - 9.8
+     - -18.6
+     - -20.0
+     - -20.4
+     - 2.4
+     - 3.9
+     - 1.6
    * - 1010
-     - -12.8
-     - 13.0
-     - 2.3
-     - 9.5
-   * - 1001
-     - 0.2
-     - 12.4
-     - 11.8
-     - 9.2
-   * - 1000
-     - 12.6
-     - 11.9
-     - 21.0
-     - 9.2
-   * - 0111
-     - 24.6
-     - 11.6
-     - 30.2
-     - 8.6
-   * - 0110
-     - 36.1
-     - 11.4
-     - 38.8
-     - 9.1
-   * - 0101
-     - 47.5
-     - 11.1
-     - 47.9
-     - 8.4
-   * - 0100
-     - 58.6
-     - 11.0
-     - 56.3
-     - 8.7
-   * - 0011
-     - 69.6
-     - 11.0
-     - 64.9
-     - 8.8
-   * - 0010
-     - 80.6
+     - -12.3
+     - -12.2
+     - -10.7
+     - 7.6
+     - 10.3
      - 10.9
-     - 73.7
-     - 
+   * - 1001
+     - -5.8
+     - -4.6
+     - -1.5
+     - 12.8
+     - 17.2
+     - 19.8
+   * - 1000
+     - 0.5
+     - 3.1
+     - 7.6
+     - 18.5
+     - 24.4
+     - 28.8
+   * - 0111
+     - 6.6
+     - 10.9
+     - 16.8
+     - 23.4
+     - 31.1
+     - 38.0
+   * - 0110
+     - 12.7
+     - 18.3
+     - 25.4
+     - 32.2
+     - 43.6
+     - 50.4
+   * - 0101
+     - 18.9
+     - 25.9
+     - 33.7
+     - 38.2
+     - 49.9
+     - 58.5
+   * - 0100
+     - 25.0
+     - 33.4
+     - 41.8
+     - 42.3
+     - 53.7
+     - 68.8
+   * - 0011
+     - 31.0
+     - 40.9
+     - 49.5
+     - 47.8
+     - 61.3
+     - 76.3
+   * - 0010
+     - 37.0
+     - 48.4
+     - 57.0
+     - 51.9
+     - 68.5
+     - 83.7
    * - 0001
-     - 91.6
-     - 
-     - above the ramp
-     - 
+     - 43.1
+     - 55.9
+     - 64.3
+     - 56.5
+     - 73.2
+     - 93.3
 
 3 Latency attempts
 ==================
