@@ -240,7 +240,9 @@ are from the schematic unless a note says otherwise.
    * - The keeper residual rose to 2.1 mV (N) and 1.3 mV (P) after the
        replica feed was halved (keeper bench).
      - The keeper's gate drive halved with it.
-     - The keeper devices were shortened from L = 8 to L = 4.
+     - The keeper devices were shortened from L = 8 to L = 4. The N keeper
+       still left 1.21 mV at ss and -40 C and went to L = 2, which leaves
+       0.16 mV there (keeper bench).
 
 1.5 Trim search
 ---------------

@@ -161,8 +161,8 @@ xd37    U37 TRIM3 VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 * minimum, for the least charge injection on G
 xmsw    G RST VB VSS          sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* biased like xmk1 at 1/38 of its W/L
-xmk2    G VC VB VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* biased like xmk1 at 1/19 of its W/L, strong enough at ss and -40 C
+xmk2    G VC VB VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sense path
