@@ -62,16 +62,21 @@ N-sensor's smallest caught charge there is 42 fC (inject and detect benches).
 
 The project needs these tools on PATH: ngspice, Magic, Verilator, Icarus
 Verilog, Yosys, tclsh, make and `signoff`, with the SKY130 kit under
-`PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the
-verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-every failing item is on the pending list, `signoff/pending`.
+`PDK_ROOT`. `signoff` is the project's sign-off tool and is needed to run
+the benches against the specification. Its last line is the verdict, and
+only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
+item is on the pending list, `signoff/pending`.
+
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views (Verilator library of the trim search, monitored-block fixture checked against its rebuild) and runs the detect bench at the typical corner |
-| `make test` | the project's own tests, then `signoff run signoff/tbics.toml` whole, then prints `signoff/pending` |
-| `make thresholds` | trip point of each sensor at every code at one corner (outside CI) |
-| `make fixture` | rebuilds the committed fixture from the kit's cell layouts |
+| `make` | builds the views (Verilator library of the trim search, monitored-block fixture checked against its rebuild) and runs the detect bench at the typical corner, printing each of its rows as met or missed |
+| `make test` | the project's own tests, then `signoff run` whole on `signoff/tbics.toml` and `signoff/sense.toml`, then prints `signoff/pending` |
+| `make thresholds` | trip point of each sensor at every code at -40, 27 and 105 C, at one corner (`CORNER=...`), outside CI |
+| `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
+| `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
+| `make fixture` | rebuilds the committed fixture files from the kit's cell layouts |
 
 `.ci/run` installs what it uses and runs `make test`.
 
@@ -105,7 +110,7 @@ yet, stands in `signoff/pending` with its reason.
 | spice/ | one hand-written subcircuit for each block, and the top level tbics.sp |
 | rtl/ | trim_search.sv |
 | cosim/ | wrapper of the trim search for ngspice's d_cosim |
-| benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixture and its generator |
+| benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixtures (lumped and all-transistor) and their generator; extended/ holds the configuration of the runs made outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review findings and design notes |
