@@ -159,6 +159,29 @@ are from the schematic unless a note says otherwise.
    * - BIAS_N gave only 80 nA at ss.
      - The PMOS output cascode had no headroom.
      - A wider cascode (W=16 L=0.5) and an L=40 diode in two parts.
+   * - The injected charge followed C_mim times VDD, so high capacitance at
+       1.98 V gave about 52.6 fC and low capacitance at 1.62 V about 30.9 fC.
+     - The drive was a rail-to-rail step from VDD.
+     - The drive level comes from a bandgap on the kit's vertical PNP that
+       INJ enables, through a ratio of like MIMs, so the charge lands 2 to
+       15 us after the INJ edge. Both charges stay within 32.8 to 46.9 fC at
+       the three corners and nine crossings at both supply ends (inject
+       bench, ``signoff sim``).
+   * - The reference came up at 1.59 V at ff and 105 C.
+     - The start-up pull-up beat its own detector, so it never let go.
+     - A three-device pull-up and a detector on the core current.
+   * - The reference did not start from a slow enable at ss and -40 C.
+     - The PNP emitters kept their charge while off, which hid the off
+       state from the start-up.
+     - They are emptied while the reference is off. A slow enable at the ff,
+       -40 C crossing still leaves it at 343 mV (listed as pending).
+   * - The N injector's return switch set DET_N with no well step.
+     - Toggling at the charge edge, it kicked its sink stack, which sits on
+       the sensor's bias line.
+     - The switch follows INJ instead.
+   * - The P replica of the drive limiter had no headroom.
+     - Its body sat at VDD, which raised the narrow device's threshold.
+     - Replica and limiter sit in an n-well tied to the reference.
 
 1.4 Sensors
 -----------
