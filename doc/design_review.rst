@@ -65,11 +65,13 @@ The findings, their severity, the fix and the covering run are listed below.
    * - R5
      - A 3.6 um MIM plate injects about 50 fC, outside 32 to 48 fC.
      - serious
-     - 3.25 um plate (23 fF). The crossings of high capacitance at 1.98 V and
-       low capacitance at 1.62 V still miss with a drive from VDD.
-     - ``inject`` bench at the three corners, printing the MIM value. The
-       crossings were run once in the injector's scratch decks during
-       design (52.6 and 30.9 fC, decks not kept) and are listed as pending.
+     - The drive level comes from a bandgap that INJ enables, through a
+       ratio of like MIMs, so the charge no longer follows VDD and holds at
+       the high-capacitance, 1.98 V and low-capacitance, 1.62 V crossings.
+     - ``inject`` bench at the three corners with rows at 1.62 and 1.98 V
+       (``inject_n_supply``, ``inject_p_supply``), printing the MIM value;
+       ``inject_ref`` bench for the reference's start-up and phase margin;
+       the nine crossings by ``make crossings``.
    * - R6
      - The AC-coupled sense gate is still settling when the search runs, so
        a part lands one code too sensitive.
