@@ -182,24 +182,26 @@ cwg     G VSS 0.5f
 * Clamp and latch
 * ---------------------------------------------------------------------------
 
-* The surplus of the reference over the sense current leaves A through xmk, a follower
-* whose gate sits two diodes below VDD. The diodes copy xmd and xmk at a quarter of the
-* current of xmdn, so A idles a fixed log ratio above the level where xmd overcomes xmdn.
-xmr1p   P1 P1 VDD VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr2p   VG VG P1 VDD          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgn0   VG BIAS GS1 VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgn1   GS1 BIAS GS2 VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgn2   GS2 BIAS GS3 VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgn3   GS3 BIAS VSS VSS      sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmk     VSS VG A VDD          sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The surplus of the reference over the sense current leaves A through the follower xmk.
+* Its gate hangs below VDD from a twin of xmd and a double-width twin of xmk, both at the
+* current of xmgn, so A idles a log ratio of currents above the level where xmd overcomes
+* xmdn, and that distance tracks process, supply and temperature.
+* Low-threshold devices in the clamp leave room for both gate drops at ss and 1.62 V.
+xmr1p   P1 P1 VDD VDD         sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2p   VG VG P1 VDD          sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* about a fifth of the BIAS current
+xmgn    VG BIAS VSS VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk     VSS VG A VDD          sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* positive feedback, B pulls A to VSS
-xmfb    A B VSS VSS           sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* positive feedback, low threshold so that it starts while B is still low
+xmfb    A B VSS VSS           sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=0.2, because at l=0.15 the drain voltage of xmd moves its threshold away from
+* its diode replica by enough to trip at idle at ff
+xmd     B A DD VDD            sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset opens the source of xmd and leaves A to the clamp
-xmd     B A DD VDD            sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmds    DD RST VDD VDD        sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* the idle pull-down of B
-xmdn    B BIAS VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* near the BIAS current, short for a small B, and it flows only once xmd turns on
+xmdn    B BIAS VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrb    B RST VSS VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

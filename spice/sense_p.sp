@@ -192,14 +192,19 @@ cwg     G VSS                 0.5f
 * Clamp, a follower that feeds node A the surplus of the reference over the
 * sense current and lets go as the sense current takes over.
 xmcl    VDD VCL A VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* one unit of current for the clamp level
-xmpu    VPU VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpd    VPU VPU VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Clamp level, xmcl and xmd replicas at one unit. Two xmcl copies and four xmd
-* copies in series set node A about 0.1 V below the point where xmd takes over.
-xmlf    VCL VPU VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* latch bias, four units into a short diode, 50 nA
+xmpu0   VPL VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpu1   VPL VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpu2   VPL VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpu3   VPL VN VSS VSS        sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpd    VPL VPL VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Clamp level from one diode copy through an xmcl replica and four xmd
+* replicas in series, which stand for xmd at 200 nA, half the B pull-up.
+* Node A idles below that by the log ratio of the idle clamp current to 50 nA.
+xmlf    VCL VPL VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlk    VCL VCL KM VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlk1   VCL VCL KM VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmld0   KM KM KD1 VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmld1   KD1 KM KD2 VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmld2   KD2 KM KD3 VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -207,12 +212,12 @@ xmld3   KD3 KM VSS VSS        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 
 * latch input
 xmd     B A DD VSS            sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* reset opens the source of xmd and holds B high
-xmds    DD RSTB VSS VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Short pull-up of two units. A long one coupled tens of fF of channel into B
-* and held it for nanoseconds.
-xmdp0   B VPU VDD VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdp1   B VPU VDD VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Reset opens the source of xmd and holds B high. Double width keeps DD
+* near VSS at the microamps that pull B down.
+xmds    DD RSTB VSS VSS       sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* B pull-up, eight diode copies or 400 nA, which carries only the idle xmd
+* current while B sits near VDD. Short fingers keep channel charge off B.
+xmdp    B VPL VDD VDD         sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.49 as=0.61 pd=2.32 ps=3.16
 xmrb    B RSTB VDD VDD        sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
