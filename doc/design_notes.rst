@@ -267,6 +267,29 @@ are from the schematic unless a note says otherwise.
        still left 1.21 mV at ss and -40 C and went to L = 2, which leaves
        0.16 mV there (keeper bench).
 
+   * - The N clamp gate sat at 0 V at ss and tt, and node A idled about
+       0.6 V from the trip (third cut).
+     - Two standard PMOS gate drops do not fit under 1.62 V.
+     - The clamp follower and its twin are low-threshold PMOS.
+   * - DET_N rose at the reset release at ff with a minimum-length latch
+       input.
+     - At 1.98 V its drain voltage moved its threshold away from the diode
+       that sets the clamp level.
+     - L = 0.2. Longer devices were slower at ff.
+   * - A stronger B pull-down (800 nA) or a wider latch input made the N
+       latch slower at ff.
+     - Both widen the idle-to-trip distance or add to B's capacitance.
+     - Rejected.
+   * - The P clamp level came out far from its target.
+     - A stack of n copies of the latch input stands for that device at n
+       times the current, not a fraction of it.
+     - The replicas were resized on that basis.
+   * - A P latch that fed the input current straight back into node A
+       landed the search four codes less sensitive and missed 50 fC.
+     - After a detection node A sat near VDD and fell too slowly in the
+       80 ns step reset, so codes re-latched on release.
+     - Rejected for now.
+
 1.5 Trim search
 ---------------
 
@@ -458,3 +481,17 @@ measured it.
        ``signoff sim``, schematic). The latch turns over 0.4 V (N) and
        about 150 mV past its static point (P) below where the clamp holds
        node A, and its second stage runs at tens of nA.
+   * - 4
+     - Fourth cut of the latches on the third cut's front ends. N: the
+       clamp follower and its twin are low-threshold PMOS on one bias
+       chain, so node A idles a log ratio of currents from the trip; a
+       wider, short xmd against a 60 to 200 nA pull-down, and a
+       low-threshold feedback device. P: the B pull-up is eight short
+       fingers at 400 nA, with the clamp level taken from one copy of its
+       diode.
+     - N 1.87 ns tt, 2.33 ns ss, 1.73 ns ff; P 3.45 ns tt, 4.55 ns ss,
+       3.07 ns ff, 50 fC caught at every corner by both (detect bench,
+       ``signoff sim``, schematic). The quiescent current rose to 4.97 uA
+       at tt against 5 uA. At ss the N stage still spends 1.3 ns charging
+       B to where the feedback device starts, and the P latch turns over
+       about 200 mV above node A's idle level.
