@@ -319,7 +319,8 @@ are from the schematic unless a note says otherwise.
 The trip point of each sensor at every code, gate-referred and positive
 toward the detect side, was taken by ``make thresholds`` (``signoff sim``,
 thresholds bench) at tt and 1.80 V on the schematic of the third cut, with
-the bias block in place, at -40, 27 and 105 C. The bench ramps the well, so
+the bias block in place, at -40, 27 and 105 C. The fourth cut changed only
+the latches, which do not set the trip. The bench ramps the well, so
 its trip reads a few mV above the static one. The steps and the drift are
 the figures to read. At 27 C the N step is 7.4 to 8.4 mV from 1101 down to
 0001. The P step is 6.3 to 7.5 mV from 1101 down to 0111, but 12.5 mV from
