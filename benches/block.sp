@@ -9,6 +9,7 @@ Block bench: drawn sensors with the bias, injectors and trim search, 50 fC on ea
 .include ../spice/bias.sp
 .include ../spice/inject_n.sp
 .include ../spice/inject_p.sp
+.include ../spice/inject_ref.sp
 .include ../spice/tbics.sp
 
 .param vdd           = 1.8
