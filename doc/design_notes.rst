@@ -131,6 +131,12 @@ are from the schematic unless a note says otherwise.
        115 us, which keep 7 digits, so a 0.1 ns excursion read as zero width.
      - Each width is one trig-targ measure.
 
+   * - The block bench of ``signoff/sense.toml`` gave no value at any corner
+       once the injectors had their reference (CI run).
+     - The deck includes every block that is not a cell of that
+       configuration by hand, and the new reference block was missing.
+     - ``benches/block.sp`` includes ``spice/inject_ref.sp`` as well.
+
 1.3 Bias and injectors
 ----------------------
 
@@ -245,7 +251,8 @@ are from the schematic unless a note says otherwise.
        obvious Vgs over R source needs about 20 Mohm of poly.
    * - The third cut's sense devices were in moderate inversion: about 46 to
        50 mV per e-fold on the NMOS and 58 mV on the PMOS near 1 uA, so a
-       30 to 40 mV gate step gave only 1.7 to 2 times the idle current.
+       30 to 40 mV gate step gave only 1.7 to 2 times the idle current
+       (estimates from scratch decks during design, not sign-off figures).
      - Weak inversion at 1 uA needs a W/L that loads the sense gate; wider
        N units (w = 2) cut the coupling from 0.79 to 0.75 mV/fC and made the
        latency worse.

@@ -45,7 +45,7 @@ The findings, their severity, the fix and the covering run are listed below.
        each unit shifts the trip point by the same voltage.
      - ``make thresholds`` (trip point at all 15 codes, outside CI, recorded
        in the design notes). Hold on mismatch samples at the window ends is
-       not built (pending).
+       ``make window-hold``, written but not run yet (pending).
    * - R3
      - At ss and 105 C, node A and the overdrive left too little current
        for a 2 ns decision.
@@ -82,8 +82,9 @@ The findings, their severity, the fix and the covering run are listed below.
      - ``detect`` bench prints the sense gate offset from its replica at the
        end of the search and before the strike. The benches start the search
        40 us after the supply ramp, because a search 3 us after the bias
-       started at ss landed the N-sensor at 1111. The power-up search with
-       TEST 2 us after the bias starts is not built (pending).
+       started at ss landed the N-sensor at 1111. The ``powerup`` bench
+       raises TEST 2 us after the supply ramp and compares the codes with a
+       settled search at every corner (rows ``powerup_n``, ``powerup_p``).
    * - R7
      - 600 um2 of sensors is 31 % of a 1952 um2 block.
      - minor
