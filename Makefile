@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check detect thresholds crossings window-hold test script-test \
+.PHONY: all views tools fixture fixture-check layout detect thresholds crossings window-hold test script-test \
         signoff pending clean
 
 all: views detect
@@ -30,7 +30,7 @@ tools:
 		command -v $$tool >/dev/null 2>&1 || { echo "$$tool is not installed or not on PATH" >&2; exit 1; }; \
 	done
 
-views: tools cosim fixture-check
+views: tools cosim fixture-check layout
 
 # ---------------------------------------------------------------------------
 # Monitored-block fixture
@@ -55,6 +55,21 @@ fixture-check: $(BUILD)/fixture/monitored_block.sp
 		{ echo "benches/include/$$file differs from the one rebuilt in $(BUILD)/fixture: run make fixture" >&2; exit 1; }; \
 	done
 	@echo "fixture matches its rebuild"
+
+# ---------------------------------------------------------------------------
+# Drawn sensors
+# ---------------------------------------------------------------------------
+
+LAYOUT_CELLS := sense_n sense_p
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)/layout
+	LAYOUT_OUT=$(abspath $(BUILD)/layout) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+		> $(BUILD)/layout/$*.log 2>&1 || { tail -40 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written, see $(BUILD)/layout/$*.log" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Benches while designing
