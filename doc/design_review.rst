@@ -10,7 +10,12 @@ had only the requirements and the plan. Each finding below was worked through
 as a concrete failing case. A second set of cases (C1 to C3) was found later by
 reading the plan against the specification. The first circuit was then read
 from its netlists and from the waveforms of its benches (V1 to V11), and its
-budgets were recomputed on the measured wells (B1 to B5). The table gives the
+budgets were recomputed on the measured wells (B1 to B5). The third and fourth
+cuts of the sensors changed their topology, and were reviewed by a reviewer
+who had only the specification, the revised plan and the revised netlists
+(T1 to T10, from hand analysis and short operating points with the latches
+in reset, so the latency and regeneration figures there are estimates). The
+table gives the
 fix and the testbench or run that covers each finding. Items whose covering
 run is not built yet are listed in ``signoff/pending``.
 
@@ -202,3 +207,53 @@ The findings, their severity, the fix and the covering run are listed below.
      - serious
      - It runs only in the calibration bench; the other benches use the lumped fixture matched to it within 5 %.
      - ``calibrate`` bench and CI wall time.
+   * - T1
+     - Trimmed at 27 C, the trip at a fixed code moves by up to 5.1 mV (N, 105 C) and -5.0 mV (P, -40 C) against the 4 mV budget, and the step spans 4.3 to 8.6 mV, because the ladders carry the bias block's PTAT current.
+     - major
+     - A temperature-flat ladder current and no built-in ln 8 term in the N reference, with a bench that searches at 27 C and runs hot and cold with that code. Not made yet.
+     - ``make thresholds`` at three temperatures shows the drift; listed in ``signoff/pending`` (drift, flat-current).
+   * - T2
+     - 4.81 uA at tt with the nominal codes, and about 5.2 uA with one code less sensitive on each sensor, against 5 uA.
+     - major
+     - Halve the unit currents with twice the ladder resistance, a reference mirror of 16, and report the current at the searched code. Not made yet.
+     - ``quiescent`` bench (4.97 uA at its code); the case at other codes is listed in ``signoff/pending`` (topology-findings).
+   * - T3
+     - The eight-finger B pull-up stops a hand-run P deck without the sign-off start-up file at tt, and the kit bins a multi-finger instance on its total width, so schematic and extraction may bin differently.
+     - major
+     - Every device that LVS compares is written with the fingering and size that the extraction gives, and the extracted netlist is what the rows simulate.
+     - ``signoff run signoff/sense.toml`` (LVS and the extracted rows); the sign-off start-up file is always used (V6).
+   * - T4
+     - P latency at ss, -40 C and 1.62 V estimated at 2.2 to 2.6 ns, with about 0.4 uA into node A and a standard-threshold feedback device.
+     - major
+     - A wider sense unit in weak inversion, a low-threshold feedback device and clamp replica headroom. Not made yet.
+     - ``detect`` bench latency rows (3.1 to 4.6 ns measured); listed in ``signoff/pending``.
+   * - T5
+     - Mismatch of the low-threshold clamp pair of the N-sensor (37 to 50 mV sigma) is wider than the 100 to 130 mV regeneration window, so a -2 sigma sample keeps too little regeneration charge against activity.
+     - major
+     - Clamp pair at 4 um2 or more each, common-centroid with the latch input, and the regeneration charge recorded per sample. Not made yet.
+     - ``mismatch`` bench (16 samples at three corners) and ``make window-hold``; the per-sample regeneration charge is listed in ``signoff/pending`` (topology-findings).
+   * - T6
+     - At ss, -40 C and 1.62 V the P cascode bias collapses to 2 mV, the P clamp-level source carries 21 nA instead of about 40 nA, and the N clamp replica sits at 0.18 V.
+     - minor
+     - One-diode cascode bias with an offset, a longer clamp-level source and a shorter replica stack. Not made yet.
+     - Listed in ``signoff/pending`` (topology-findings).
+   * - T7
+     - The P reference gives 22 % more current than the sense unit at equal gates, which leaves 16 mV (3.3 sigma) toward 1111 at ss.
+     - minor
+     - Remove the offset in the mirror, or move three units into the restore ladder. Not made yet.
+     - ``mismatch`` bench codes at ss (1000 to 1011); listed in ``signoff/pending`` (topology-findings).
+   * - T8
+     - The P reference gate settles in 60 to 110 ns, against 80 ns of reset at each code of the search.
+     - minor
+     - Hold the latch resets for 20 cycles after each code change. Not made yet.
+     - Listed in ``signoff/pending`` (topology-findings).
+   * - T9
+     - The N restore switch leaves about 1.4 mV on the sense gate during the 640 ns watch.
+     - minor
+     - A half-size dummy switch or a longer watch. Not made yet.
+     - ``detect`` rows gate_offset_n and gate_offset_p read the gate 60 us after the search, not during the watch; listed in ``signoff/pending`` (topology-findings).
+   * - T10
+     - The sensors hold 1840 um of 0.35 um poly, about 2500 um2 at a 1.5 um pitch, twice the area goal, and it loads SR, VR and VB.
+     - minor
+     - The strings are drawn and extracted, so their loads are simulated. res_xhigh_po was not taken, because in ngspice it loses its temperature coefficient and can give a false operating point.
+     - Area figure and extracted rows of ``signoff run signoff/sense.toml``.
