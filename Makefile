@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check layout detect thresholds crossings window-hold test script-test \
+.PHONY: all views tools fixture fixture-check layout layout-png detect thresholds crossings window-hold test script-test \
         signoff pending clean
 
 all: views detect
@@ -64,12 +64,20 @@ LAYOUT_CELLS := sense_n sense_p
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+# One script draws both sensors.
+$(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) &: layout/sense.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(BUILD)/layout
-	LAYOUT_OUT=$(abspath $(BUILD)/layout) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
-		> $(BUILD)/layout/$*.log 2>&1 || { tail -40 $(BUILD)/layout/$*.log; exit 1; }
-	@test -s $@ || { echo "$@ was not written, see $(BUILD)/layout/$*.log" >&2; exit 1; }
+	LAYOUT_OUT=$(abspath $(BUILD)/layout) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense.tcl \
+		> $(BUILD)/layout/sense.log 2>&1 || { tail -40 $(BUILD)/layout/sense.log; exit 1; }
+	@for f in $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds); do \
+		test -s $$f || { echo "$$f was not written, see $(BUILD)/layout/sense.log" >&2; exit 1; }; done
+
+# Small PNGs of the drawn sensors for the documents (committed in doc/).
+layout-png: layout
+	LAYOUT_OUT=$(abspath $(BUILD)/layout) PLOT_OUT=$(abspath doc) LAYOUT_CELLS="$(LAYOUT_CELLS)" \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl > $(BUILD)/layout/plot.log 2>&1 \
+		|| { tail -40 $(BUILD)/layout/plot.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Benches while designing

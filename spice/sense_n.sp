@@ -30,7 +30,6 @@ xmp0    VP VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.14
 xmp1    VP VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp2    VP VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp3    VP VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwvp    VP VSS 3f
 
 * ---------------------------------------------------------------------------
 * Gate bias replica
@@ -91,8 +90,6 @@ xrt1    SR RT1 VSS             sky130_fd_pr__res_high_po w=0.35 l=150
 xrt2    RT1 RT2 VSS            sky130_fd_pr__res_high_po w=0.35 l=150
 xrt3    RT2 RT3 VSS            sky130_fd_pr__res_high_po w=0.35 l=150
 xrt4    RT3 VSS VSS            sky130_fd_pr__res_high_po w=0.35 l=150
-cwsr    SR VSS 2f
-cwvr    VR VSS 2f
 
 * A unit is steered into SR while its bit is low, so code 1111 has none and is the most sensitive.
 * Units run all the time, because a unit that is switched off falls into triode and its channel
@@ -175,8 +172,6 @@ xms2    DS G VSS VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xms3    DS G VSS VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, its drain is on node A
 xmc     A VCAS DS VSS         sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwa     A VSS 0.5f
-cwg     G VSS 0.5f
 
 * ---------------------------------------------------------------------------
 * Clamp and latch

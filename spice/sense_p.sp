@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 * 60 kohm gives 80 to 100 ns with the 1.4 to 1.7 pF n-well
-xrtie   WELL VDD VSS          sky130_fd_pr__res_high_po w=0.35 l=59.5
+xrtie   WELL VDD VSS          sky130_fd_pr__res_high_po_0p35 w=0.35 l=59.5
 * keeps the gate near 0.9 of the well step against the sense device
 xcc     G WELL                sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
@@ -40,11 +40,11 @@ xmr0    VREP VREP RP1 VDD     sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1
 xmr1    RP1 VREP VDD VDD      sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.0 as=1.0 pd=6.9 ps=6.9
 
 * restore level, a fixed group of units below VREP
-xrf0    VREP RF1 VSS          sky130_fd_pr__res_high_po w=0.35 l=112
-xrf1    RF1 RF2 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrf2    RF2 RF3 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrf3    RF3 RF4 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrf4    RF4 VB VSS            sky130_fd_pr__res_high_po w=0.35 l=112
+xrf0    VREP RF1 VSS          sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrf1    RF1 RF2 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrf2    RF2 RF3 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrf3    RF3 RF4 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrf4    RF4 VB VSS            sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
 xuf0    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuf1    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xuf2    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -56,11 +56,11 @@ xuf6    VB VN VSS VSS         sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.14
 xcvb    VB VSS                sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reference gate level, one step per unit steered into the ladder
-xrt0    VREP RT1 VSS          sky130_fd_pr__res_high_po w=0.35 l=112
-xrt1    RT1 RT2 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrt2    RT2 RT3 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrt3    RT3 RT4 VSS           sky130_fd_pr__res_high_po w=0.35 l=112
-xrt4    RT4 VR VSS            sky130_fd_pr__res_high_po w=0.35 l=112
+xrt0    VREP RT1 VSS          sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrt1    RT1 RT2 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrt2    RT2 RT3 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrt3    RT3 RT4 VSS           sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
+xrt4    RT4 VR VSS            sky130_fd_pr__res_high_po_0p35 w=0.35 l=112
 
 * trim inverters
 xtb3p   TRIMB3 TRIM3 VDD VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -185,9 +185,6 @@ xmc     A VCAS DS VDD         sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * one pull-down unit
 xmu     A Q VSS VSS           sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfb    A B VDD VDD           sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wire estimates
-cwa     A VSS                 0.5f
-cwg     G VSS                 0.5f
 
 * Clamp, a follower that feeds node A the surplus of the reference over the
 * sense current and lets go as the sense current takes over.
