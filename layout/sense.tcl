@@ -234,9 +234,16 @@ proc sense_n_track_y {channel net} {
 
 # Stubs and via1 for every terminal of a row that faces the channel.
 proc sense_n_connect {channel row side} {
-    global channels term segment stubs
+    global channels term segment stubs straps
     foreach t $term($row,$side) {
         lassign $t net px py inst
+        if {[dict exists $straps $channel,$net]} {
+            # the terminal lands on the li strap through one mcon
+            set sy [dict get $straps $channel,$net]
+            sense_n_stub $px $py [expr {$sy + ($py > $sy ? -0.145 : 0.145)}]
+            sense_n_square mcon $px $sy 0.085
+            continue
+        }
         set ty [sense_n_track_y $channel $net]
         set end [expr {$side eq "down" ? $ty - 0.18 : $ty + 0.18}]
         sense_n_stub $px $py $end
@@ -307,9 +314,99 @@ proc sense_n_check_columns {} {
     }
 }
 
+# A switching column runs on met4 over a grounded met3 strip, so that it
+# couples neither to the met3 columns beside it nor to the tracks it crosses.
+proc sense_n_shielded {net k channel_list {ends {}}} {
+    global column_x0 column_pitch columns segment shielded
+    set x [expr {$column_x0 + $column_pitch * $k}]
+    set ys {}
+    foreach channel $channel_list {
+        set ty [sense_n_track_y $channel $net]
+        lappend segment($channel,$net) $x
+        sense_n_via2 $x $ty
+        lappend ys $ty
+    }
+    foreach y $ends {lappend ys $y}
+
+    # landing pads, tall enough for the met3 area rule
+    foreach y $ys {
+        sense_n_via3 $x $y
+        sense_n_rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    }
+
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$y2 - $y1 < 0.8} {set y2 [expr {$y1 + 0.8}]}
+    sense_n_rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    lappend columns [list $net $x $y1 $y2]
+    lappend shielded [list $net $x $y1 $y2 $ys]
+    return $x
+}
+
+# Supply points a strip can tie to: the supply tracks it crosses, else a tap
+# or ring strip on met1. Every strip ties to one supply only.
+proc sense_n_ties {p1 p2} {
+    global channels taps
+    set ties {}
+    foreach channel [dict keys $channels] {
+        lassign [dict get $channels $channel] row side y0 step assign
+        foreach supply {VSS VDD} {
+            if {![dict exists $assign $supply]} continue
+            set ty [expr {$y0 + $step * [dict get $assign $supply]}]
+            if {$ty > $p1 + 0.2 && $ty < $p2 - 0.2} {lappend ties [list $channel $supply $ty]}
+        }
+    }
+    if {[llength $ties] == 0} {
+        foreach {supply ty} $taps {
+            if {$ty > $p1 + 0.2 && $ty < $p2 - 0.2} {lappend ties [list tap $supply $ty]}
+        }
+    }
+    set supply [lindex $ties 0 1]
+    return [lmap tie $ties {expr {[lindex $tie 1] eq $supply ? $tie : [continue]}}]
+}
+
+# The strips break 0.61 um either side of every landing. A strip with
+# nothing to tie to is left out rather than left floating.
+proc sense_n_shields {} {
+    global shielded segment
+    foreach entry $shielded {
+        lassign $entry net x y1 y2 landings
+        set pieces [list [list $y1 $y2]]
+        foreach ty $landings {
+            set next {}
+            foreach piece $pieces {
+                lassign $piece p1 p2
+                if {$ty + 0.61 <= $p1 || $ty - 0.61 >= $p2} {
+                    lappend next $piece
+                    continue
+                }
+                if {$ty - 0.61 > $p1} {lappend next [list $p1 [expr {$ty - 0.61}]]}
+                if {$ty + 0.61 < $p2} {lappend next [list [expr {$ty + 0.61}] $p2]}
+            }
+            set pieces $next
+        }
+        foreach piece $pieces {
+            lassign $piece p1 p2
+            if {$p2 - $p1 < 0.6} continue
+            set ties [sense_n_ties $p1 $p2]
+            if {[llength $ties] == 0} continue
+            sense_n_rect m3 [expr {$x - 0.2}] $p1 [expr {$x + 0.2}] $p2
+            foreach tie $ties {
+                lassign $tie channel supply ty
+                if {$channel eq "tap"} {
+                    sense_n_stack $x $ty
+                } else {
+                    sense_n_via2 $x $ty
+                    lappend segment($channel,$supply) $x
+                }
+            }
+        }
+    }
+}
+
 # Track segments, checked for overlap on each track.
 proc sense_n_segments {} {
-    global channels segment
+    global channels segment track_half
     foreach channel [dict keys $channels] {
         lassign [dict get $channels $channel] row side y0 step assign
         set used {}
@@ -322,7 +419,7 @@ proc sense_n_segments {} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
             set ty [expr {$y0 + $step * $index}]
-            sense_n_rect m2 $x1 [expr {$ty - 0.14}] $x2 [expr {$ty + 0.14}]
+            sense_n_rect m2 $x1 [expr {$ty - $track_half}] $x2 [expr {$ty + $track_half}]
             foreach other $used {
                 lassign $other onet oindex ox1 ox2
                 if {$oindex == $index && $x1 < $ox2 + 0.2 && $ox1 < $x2 + 0.2} {
@@ -456,9 +553,11 @@ proc sense_n_above {yedge assign} {
 
 cellname create sense_n
 load sense_n
-set column_x0  [expr {2.6 + 0.6 + 0.18}]
-set rows_x     2.6
-set right_ring 49.2
+# The rows start 4 um in to leave the quiet columns that pass the switch row
+# a free slot on either side.
+set rows_x     4.05
+set column_x0  [expr {$rows_x + 0.6 + 0.18}]
+set right_ring 50.65
 
 # ---------------------------------------------------------------------------
 # Sense, replica and reference row
@@ -466,8 +565,9 @@ set right_ring 49.2
 
 # Sense units (S), replica stack (V) and reference units (M, T) interleave
 # symmetrically about the centre; the stack runs in order along the row.
-set match_down {VSS 0 RS1 1 RS2 1 RS3 1 RS4 1 RS5 1 RS6 1 RS7 1 DS 2 RM 3 VQ 4 SR 5}
-set match_up   {VB 0 G 1 VR 2}
+# Skipped track numbers keep VQ, VR and SR clear of their neighbours.
+set match_down {VSS 0 RS1 1 RS2 1 RS3 1 RS4 1 RS5 1 RS6 1 RS7 1 DS 2 RM 3 VQ 5 SR 7}
+set match_up   {VB 0 G 1 VR 3}
 sense_n_row match $rows_x [sense_n_above 0.5 $match_down] {
     {xdm0  nfet_01v8 1 0.5 1 VSS VSS VSS {dummy 1}}
     {xmvb0 nfet_01v8 1 0.5 1 VB  VB  RS1 {tie 1 nod 1}}
@@ -498,16 +598,16 @@ set edge [sense_n_channel match_u match up $match_up]
 # ---------------------------------------------------------------------------
 
 set bias_down {VSS 0 VP 1 NB1 1 NB2 1 NB3 1 NB4 1 VB 2 G 3 VBC 1}
-set bias_up   {BIAS 0 VC 1 VCAS 2 RST 3}
+set bias_up   {RST 0 VSS 1 BIAS 2 VC 3 VCAS 4}
 sense_n_row bias $rows_x [sense_n_above $edge $bias_down] {
     {xmb0  nfet_01v8 1    2    1 BIAS BIAS VSS  {tie 1 nod 1}}
     {xmb1  nfet_01v8 1    2    1 VP   BIAS NB1  {}}
     {xmb2  nfet_01v8 1    2    1 NB1  BIAS NB2  {}}
     {xmb3  nfet_01v8 1    2    1 NB2  BIAS NB3  {}}
+    {xmsw  nfet_01v8 0.42 0.15 1 G    RST  VB   {}}
     {xmb4  nfet_01v8 1    2    1 NB3  BIAS NB4  {}}
     {xmb5  nfet_01v8 1    2    1 NB4  BIAS VSS  {}}
     {xmk1  nfet_01v8 2    0.5  1 VC   VC   VB   {tie 1 nod 1 gap 0.3}}
-    {xmsw  nfet_01v8 0.42 0.15 1 G    RST  VB   {}}
     {xmk2  nfet_01v8 0.42 2    1 G    VC   VB   {}}
     {xmk3  nfet_01v8 1    0.5  1 VCAS VCAS VBC  {tie 1 nod 1 gap 0.3}}
     {xmcr  nfet_01v8 0.42 1    1 VBC  VBC  VSS  {tie 1 nog 1}}
@@ -515,12 +615,77 @@ sense_n_row bias $rows_x [sense_n_above $edge $bias_down] {
 sense_n_channel bias_d bias down $bias_down
 set edge [sense_n_channel bias_u bias up $bias_up]
 
-# substrate tap between the bias and switch rows, for latch-up spacing
+# substrate tap between the bias row and the latch, for latch-up spacing
 set tap_y [expr {$edge + 0.1}]
 set edge [expr {$edge + 1.3}]
 # ---------------------------------------------------------------------------
+# Latch
+# ---------------------------------------------------------------------------
+
+# The NMOS half is turned upside down, so that both halves put their drains
+# into one channel and node A stays a few microns long. The NMOS halves of
+# the trim inverters sit under their PMOS halves.
+set latch_n_gates {VCAS 0 BIAS 0 VSS 1 B 2 C 3 RST 4 TRIM3 2 TRIM2 3 TRIM1 4 TRIM0 2}
+set latch_mid     {VSS 0 DS 1 C 1 TRIMB1 1 P1 1 B 2 DET 2 TRIMB2 2 TRIMB0 2 QS1 2 QS3 2
+                   A 3 DD 3 VG 3 TRIMB3 3 QS2 3}
+set latch_p_gates {C 0 TRIM3 0 RST 1 TRIM2 1 TRIM0 1 B 2 TRIM1 2 A 3 VQ 4 VG 6}
+sense_n_row latch_n [expr {$rows_x + 4.85}] [sense_n_above $edge $latch_n_gates] {
+    {xmc   nfet_01v8     0.42 0.15 1 A   VCAS DS   {gap 0.3}}
+    {xmfb  nfet_01v8_lvt 0.42 0.15 1 A   B    VSS  {gap 3.05}}
+    {xmrb  nfet_01v8     0.42 0.15 1 B   RST  VSS  {gap 0.4}}
+    {xmdn  nfet_01v8     0.42 0.5  1 B   BIAS VSS  {}}
+    {xi2n  nfet_01v8     0.42 0.15 1 C   B    VSS  {gap 0.3}}
+    {xi3n  nfet_01v8     0.64 0.15 1 DET C    VSS  {}}
+    {xmgn  nfet_01v8     0.42 4    1 VG  BIAS VSS  {gap 0.3}}
+    {xtb3n nfet_01v8     0.42 0.15 1 TRIMB3 TRIM3 VSS  {gap 12.14}}
+    {xtb2n nfet_01v8     0.42 0.15 1 TRIMB2 TRIM2 VSS  {}}
+    {xtb1n nfet_01v8     0.42 0.15 1 TRIMB1 TRIM1 VSS  {}}
+    {xtb0n nfet_01v8     0.42 0.15 1 TRIMB0 TRIM0 VSS  {}}
+} v
+sense_n_channel latch_ng latch_n down $latch_n_gates
+# Stubs come from both sides here, so the tracks keep a wider pitch.
+set edge [sense_n_channel latch_m latch_n up $latch_mid 0.5]
+
+# the bottom of the n-well ring runs under the drain stubs, in li only
+set nwell_y1 [expr {$edge - 0.15}]
+set strip_y  [expr {$edge + 0.05}]
+
+# The sources of the PMOS half drop straight onto that strip, so that no
+# supply track runs beside node A.
+set straps [dict create latch_m,VDD [expr {$strip_y + 0.205}]]
+sense_n_row latch_p $rows_x [expr {$edge + 0.8}] {
+    {xmu   pfet_01v8     0.5  2    2 A      VQ    VDD  {gap 2.1}}
+    {xmk   pfet_01v8_lvt 0.42 0.35 1 VSS    VG    A    {gap 0.6}}
+    {xmd   pfet_01v8     1    0.2  1 B      A     DD   {gap 0.6}}
+    {xmds  pfet_01v8     0.84 0.15 1 DD     RST   VDD  {}}
+    {xi2p  pfet_01v8     0.42 0.15 1 C      B     VDD  {gap 0.3}}
+    {xi3p  pfet_01v8     1.26 0.15 1 DET    C     VDD  {}}
+    {xmr2p pfet_01v8_lvt 0.84 0.35 1 VG     VG    P1   {tie 1 nod 1 gap 2.5}}
+    {xmr1p pfet_01v8     1    0.2  1 P1     P1    VDD  {tie 1 nog 1 gap 0.6}}
+    {xmq0  pfet_01v8     0.5  2    1 VQ     VQ    QS1  {tie 1 nod 1 gap 0.3}}
+    {xmq1  pfet_01v8     0.5  2    1 QS1    VQ    QS2  {}}
+    {xmq2  pfet_01v8     0.5  2    1 QS2    VQ    QS3  {}}
+    {xmq3  pfet_01v8     0.5  2    1 QS3    VQ    VDD  {}}
+    {xtb3p pfet_01v8     0.42 0.15 1 TRIMB3 TRIM3 VDD  {gap 0.6}}
+    {xtb2p pfet_01v8     0.42 0.15 1 TRIMB2 TRIM2 VDD  {}}
+    {xtb1p pfet_01v8     0.42 0.15 1 TRIMB1 TRIM1 VDD  {}}
+    {xtb0p pfet_01v8     0.42 0.15 1 TRIMB0 TRIM0 VDD  {}}
+}
+set edge [sense_n_channel latch_pg latch_p up $latch_p_gates]
+
+# top side of the latch well ring, then a substrate tap for the switch row
+set ring1_y2  [expr {$edge + 0.51}]
+set nwell1_y2 [expr {$ring1_y2 + 0.3}]
+set tap2_y    [expr {$nwell1_y2 + 0.4}]
+set edge      [expr {$tap2_y + 0.8}]
+
+# ---------------------------------------------------------------------------
 # Trim switch row
 # ---------------------------------------------------------------------------
+
+# The switches sit right under the mirror, turned upside down, so that every
+# trim drain is a few microns long. A longer drain holds more charge, which it
+# takes from SR whenever its unit is steered in.
 
 # Mirror slots, outer to inner; the right half repeats them in reverse.
 set unit_slots {
@@ -544,70 +709,25 @@ foreach {unit bit} $trim_units {
     lappend switches [list xd$name nfet_01v8 0.42 0.15 1 $unit TRIM$bit VSS {}]
     set gap 0
 }
-lappend switches {xtb3n nfet_01v8 0.42 0.15 1 TRIMB3 TRIM3 VSS {gap 0.4}}
-lappend switches {xtb2n nfet_01v8 0.42 0.15 1 TRIMB2 TRIM2 VSS {}}
-lappend switches {xtb1n nfet_01v8 0.42 0.15 1 TRIMB1 TRIM1 VSS {}}
-lappend switches {xtb0n nfet_01v8 0.42 0.15 1 TRIMB0 TRIM0 VSS {}}
 
-set switch_down {VSS 0 SR 1 U30 2 U20 3 U31 4 U10 2 U32 3 U21 4 U33 2 U00 3 U34 4
-                 U22 2 U35 3 U11 4 U36 2 U23 3 U37 4 TRIMB3 5 TRIMB2 6 TRIMB1 2 TRIMB0 5}
-set switch_up   {TRIM3 0 TRIMB3 1 TRIM2 2 TRIMB2 3 TRIM1 4 TRIMB1 5 TRIM0 6 TRIMB0 7}
-sense_n_row switch $rows_x [sense_n_above $edge $switch_down] $switches
-sense_n_channel switch_d switch down $switch_down
-set edge [sense_n_channel switch_u switch up $switch_up]
+set switch_gates  {TRIM3 0 TRIMB3 1 TRIM2 2 TRIMB2 3 TRIM1 4 TRIMB1 5 TRIM0 6 TRIMB0 7}
+set switch_drains {VSS 0 SR 1 U30 2 U20 3 U31 4 U10 2 U32 3 U21 4 U33 2 U00 3 U34 4
+                   U22 2 U35 3 U11 4 U36 2 U23 3 U37 4}
+# clear of the quiet columns at the left edge
+sense_n_row switch [expr {$rows_x + 1.3}] [sense_n_above $edge $switch_gates] $switches v
+sense_n_channel switch_g switch down $switch_gates
+set edge [sense_n_channel switch_s switch up $switch_drains]
 
-
-# ---------------------------------------------------------------------------
-# Latch
-# ---------------------------------------------------------------------------
-
-# The NMOS half is turned upside down, so that both halves put their drains
-# into one channel and node A stays a few microns long.
-set latch_n_gates {VCAS 0 C 0 B 1 RST 2 BIAS 3}
-set latch_mid     {VSS 0 A 1 C 1 TRIMB1 1 B 2 DET 2 TRIMB2 2 TRIMB0 2
-                   DS 3 DD 3 VG 3 TRIMB3 3 VDD 4 P1 1 QS1 2 QS2 3 QS3 2}
-set latch_p_gates {VQ 0 VG 1 A 2 C 2 TRIM3 2 TRIM1 2 RST 3 TRIM2 3 TRIM0 3 B 4}
-sense_n_row latch_n [expr {$rows_x + 4.85}] [sense_n_above $edge $latch_n_gates] {
-    {xmc   nfet_01v8     0.42 0.15 1 A   VCAS DS   {gap 0.3}}
-    {xmfb  nfet_01v8_lvt 0.42 0.15 1 A   B    VSS  {gap 3.05}}
-    {xmrb  nfet_01v8     0.42 0.15 1 B   RST  VSS  {gap 0.4}}
-    {xmdn  nfet_01v8     0.42 0.5  1 B   BIAS VSS  {}}
-    {xi2n  nfet_01v8     0.42 0.15 1 C   B    VSS  {gap 0.3}}
-    {xi3n  nfet_01v8     0.64 0.15 1 DET C    VSS  {}}
-    {xmgn  nfet_01v8     0.42 4    1 VG  BIAS VSS  {gap 0.3}}
-} v
-sense_n_channel latch_ng latch_n down $latch_n_gates
-# Stubs come from both sides here, so the tracks keep a wider pitch.
-set edge [sense_n_channel latch_m latch_n up $latch_mid 0.5]
-
-# the bottom of the n-well ring runs under the drain stubs, in li only
-set nwell_y1 [expr {$edge - 0.15}]
-set strip_y  [expr {$edge + 0.05}]
-sense_n_row latch_p $rows_x [expr {$edge + 0.8}] {
-    {xmu   pfet_01v8     0.5  2    2 A      VQ    VDD  {gap 2.1}}
-    {xmk   pfet_01v8_lvt 0.42 0.35 1 VSS    VG    A    {gap 0.6}}
-    {xmd   pfet_01v8     1    0.2  1 B      A     DD   {gap 0.6}}
-    {xmds  pfet_01v8     0.84 0.15 1 DD     RST   VDD  {}}
-    {xi2p  pfet_01v8     0.42 0.15 1 C      B     VDD  {gap 0.3}}
-    {xi3p  pfet_01v8     1.26 0.15 1 DET    C     VDD  {}}
-    {xmr2p pfet_01v8_lvt 0.84 0.35 1 VG     VG    P1   {tie 1 nod 1 gap 2.5}}
-    {xmr1p pfet_01v8     1    0.2  1 P1     P1    VDD  {tie 1 nog 1 gap 0.6}}
-    {xmq0  pfet_01v8     0.5  2    1 VQ     VQ    QS1  {tie 1 nod 1 gap 0.3}}
-    {xmq1  pfet_01v8     0.5  2    1 QS1    VQ    QS2  {}}
-    {xmq2  pfet_01v8     0.5  2    1 QS2    VQ    QS3  {}}
-    {xmq3  pfet_01v8     0.5  2    1 QS3    VQ    VDD  {}}
-    {xtb3p pfet_01v8     0.42 0.15 1 TRIMB3 TRIM3 VDD  {gap 0.6}}
-    {xtb2p pfet_01v8     0.42 0.15 1 TRIMB2 TRIM2 VDD  {}}
-    {xtb1p pfet_01v8     0.42 0.15 1 TRIMB1 TRIM1 VDD  {}}
-    {xtb0p pfet_01v8     0.42 0.15 1 TRIMB0 TRIM0 VDD  {}}
-}
-set edge [sense_n_channel latch_pg latch_p up $latch_p_gates]
+# the mirror well ring runs under the trim drain columns, in li only
+set nwell2_y1 [expr {$edge - 0.15}]
+set strip2_y  [expr {$edge + 0.05}]
+set edge      [expr {$edge + 0.5}]
 
 # ---------------------------------------------------------------------------
 # Mirror row
 # ---------------------------------------------------------------------------
 
-set units_down {VP 0 VC 1 VCAS 2 VR 3}
+set units_down {VDD 1 VP 2 VC 3 VCAS 4 VR 6}
 set units_y [expr {[sense_n_above $edge $units_down] + 4.295}]
 set units_x [expr {$rows_x + 0.6}]
 set units_strap [list 1.3 $right_ring]
@@ -623,7 +743,7 @@ set nwell_y2 [expr {$units_y + 4.835 + 0.5}]
 
 # Segment lengths are set so that the extracted snake lengths equal the
 # schematic's 150 um and 59.5 um (the bends count short).
-set res_down {SR 0 RT1 0 RT2 0 RT3 0 WELL 0 VSS 1}
+set res_down {SR 0 RT1 0 RT2 0 RT3 0 WELL 0 VSS 1 VB 2}
 set res_y [sense_n_above [expr {$nwell_y2 + 0.6}] $res_down]
 sense_n_resistors res $rows_x $res_y {
     {xrt1  12 12.73 SR   RT1}
@@ -641,7 +761,7 @@ sense_n_channel res_d res down $res_down
 foreach {channel row side} {
     match_d  match   down   match_u  match   up
     bias_d   bias    down   bias_u   bias    up
-    switch_d switch  down   switch_u switch  up
+    switch_g switch  down   switch_s switch  up
     latch_ng latch_n down   latch_m  latch_n up
     latch_m  latch_p down   latch_pg latch_p up
     units_d  units   down   res_d    res     down
@@ -687,29 +807,33 @@ sense_n_drop $vss_x [expr {$cap_vb_y - 3.5}] $pad_y
 # Columns
 # ---------------------------------------------------------------------------
 
-sense_n_column G      59 {bias_d match_u} [list $pad_y]
-sense_n_column VB     35 {bias_d match_u} [list $pad_y]
-sense_n_column SR     -1 {match_d switch_d res_d}
-sense_n_column VR     10 {match_u units_d}
-sense_n_column VC      6 {bias_u units_d}
-sense_n_column VCAS   12 {latch_ng bias_u units_d}
-sense_n_column VQ     25 {match_d latch_pg}
-sense_n_column DS      9 {latch_m match_d}
-sense_n_column BIAS   21 {latch_ng bias_u}
-sense_n_column RST    29 {latch_ng latch_pg bias_u}
-sense_n_column A      13 {latch_m latch_pg}
-sense_n_column B      15 {latch_m latch_ng latch_pg}
-sense_n_column C      17 {latch_m latch_ng latch_pg}
-sense_n_column VG     21 {latch_m latch_pg}
-sense_n_column DET    23 {latch_m}
-sense_n_column TRIM3  39 {switch_u latch_pg}
-sense_n_column TRIMB3 41 {switch_d switch_u latch_m}
-sense_n_column TRIM2  43 {switch_u latch_pg}
-sense_n_column TRIMB2 45 {switch_d switch_u latch_m}
-sense_n_column TRIM1  47 {switch_u latch_pg}
-sense_n_column TRIMB1 49 {switch_d switch_u latch_m}
-sense_n_column TRIM0  51 {switch_u latch_pg}
-sense_n_column TRIMB0 55 {switch_d switch_u latch_m}
+# quiet nets on met3
+sense_n_column   G      59 {bias_d match_u} [list $pad_y]
+sense_n_column   VB     61 {bias_d match_u res_d}
+sense_n_column   VB     35 {res_d} [list $pad_y]
+sense_n_column   SR     -5 {match_d switch_s res_d}
+sense_n_column   VR     -3 {match_u units_d}
+sense_n_column   VC     -1 {bias_u units_d}
+sense_n_column   VCAS    0 {latch_ng bias_u units_d}
+sense_n_column   VQ     26 {match_d latch_pg}
+sense_n_column   DS     10 {latch_m match_d}
+sense_n_column   BIAS   22 {latch_ng bias_u}
+sense_n_column   A      12 {latch_m latch_pg}
+sense_n_column   VG     21 {latch_m latch_pg}
+
+# switching nets on met4
+sense_n_shielded RST    18 {latch_ng latch_pg bias_u}
+sense_n_shielded B      15 {latch_m latch_ng latch_pg}
+sense_n_shielded C      17 {latch_m latch_ng latch_pg}
+sense_n_shielded DET    19 {latch_m}
+sense_n_shielded TRIM3  48 {latch_ng switch_g latch_pg}
+sense_n_shielded TRIMB3 41 {switch_g latch_m}
+sense_n_shielded TRIM2  43 {latch_ng switch_g latch_pg}
+sense_n_shielded TRIMB2 45 {switch_g latch_m}
+sense_n_shielded TRIM1  47 {latch_ng switch_g latch_pg}
+sense_n_shielded TRIMB1 49 {switch_g latch_m}
+sense_n_shielded TRIM0  51 {latch_ng switch_g latch_pg}
+sense_n_shielded TRIMB0 55 {switch_g latch_m}
 
 # VP also lands on the gate strap of the mirror
 set vp_x [sense_n_column VP 2 {bias_d units_d} [list $units_y]]
@@ -720,7 +844,7 @@ foreach inst [lsort [array names unit_drain]] {
     lassign $unit_drain($inst) net dx dy
     if {![string match U* $net]} continue
     sense_n_stack $dx $dy
-    sense_n_column $net [expr {round(($dx - $column_x0) / $column_pitch)}] {switch_d} [list $dy]
+    sense_n_shielded $net [expr {round(($dx - $column_x0) / $column_pitch)}] {switch_s} [list $dy]
 }
 
 # capacitor plates
@@ -733,19 +857,26 @@ sense_n_column VSS  x$vss_x {res_d} [list $pad_y]
 
 set p_ring_x 0.25
 set n_ring_x 1.505
-foreach channel {match_d bias_d switch_d latch_m res_d} {
+foreach channel {match_d bias_d bias_u switch_s latch_ng latch_m res_d} {
     lappend segment($channel,VSS) $p_ring_x
     sense_n_via1 $p_ring_x [sense_n_track_y $channel VSS]
 }
-foreach channel {latch_m} {
+foreach channel {units_d} {
     lappend segment($channel,VDD) $n_ring_x
     sense_n_via1 $n_ring_x [sense_n_track_y $channel VDD]
 }
 
-# the latch VDD track lies below the ring, so the ring's side reaches down to it
-set vdd_y [sense_n_track_y latch_m VDD]
-sense_n_rect m1 1.305 [expr {$vdd_y - 0.2}] 1.705 [expr {$strip_y + 0.2}]
+# the mirror well ring takes VDD from the right side of the latch well ring
+set vdd_x  [expr {$right_ring - 0.205}]
+set vdd_y1 [expr {$strip_y + 1.0}]
+set vdd_y2 [expr {$units_y + 2.0}]
+sense_n_stack $vdd_x $vdd_y1
+sense_n_stack $vdd_x $vdd_y2
+sense_n_rect m3 [expr {$vdd_x - 0.17}] [expr {$vdd_y1 - 0.2}] [expr {$vdd_x + 0.17}] [expr {$vdd_y2 + 0.2}]
 
+# met1 strips that a shield strip may tie to
+set taps [list VSS [expr {$tap_y + 0.45}] VSS [expr {$tap2_y + 0.25}] VDD [expr {$ring1_y2 - 0.205}]]
+sense_n_shields
 sense_n_segments
 sense_n_check_columns
 sense_n_check_stubs
@@ -757,18 +888,28 @@ sense_n_check_stubs
 set cell_w [expr {$right_ring + 1.1}]
 set cell_h [expr {[lindex [dict get $row_info res] 3] + 0.8}]
 
-sense_n_rect nwell 1.0 $nwell_y1 [expr {$right_ring + 0.3}] $nwell_y2
-set ring_y1 $strip_y
+# latch well
+sense_n_rect nwell 1.0 $nwell_y1 [expr {$right_ring + 0.3}] $nwell1_y2
+sense_n_rect nsd 1.3 $strip_y $right_ring [expr {$strip_y + 0.41}]
+sense_n_rect nsc 1.42 [expr {$strip_y + 0.12}] [expr {$right_ring - 0.12}] [expr {$strip_y + 0.29}]
+sense_n_rect li 1.34 [expr {$strip_y + 0.035}] [expr {$right_ring - 0.04}] [expr {$strip_y + 0.375}]
+sense_n_tap nsd nsc 1.3 [expr {$ring1_y2 - 0.41}] $right_ring $ring1_y2
+sense_n_tap nsd nsc 1.3 $strip_y 1.71 $ring1_y2
+sense_n_tap nsd nsc [expr {$right_ring - 0.41}] $strip_y $right_ring $ring1_y2
+
+# mirror well
 set ring_y2 [expr {$nwell_y2 - 0.3}]
-sense_n_rect nsd 1.3 $ring_y1 $right_ring [expr {$ring_y1 + 0.41}]
-sense_n_rect nsc 1.42 [expr {$ring_y1 + 0.12}] [expr {$right_ring - 0.12}] [expr {$ring_y1 + 0.29}]
-sense_n_rect li 1.34 [expr {$ring_y1 + 0.035}] [expr {$right_ring - 0.04}] [expr {$ring_y1 + 0.375}]
+sense_n_rect nwell 1.0 $nwell2_y1 [expr {$right_ring + 0.3}] $nwell_y2
+sense_n_rect nsd 1.3 $strip2_y $right_ring [expr {$strip2_y + 0.41}]
+sense_n_rect nsc 1.42 [expr {$strip2_y + 0.12}] [expr {$right_ring - 0.12}] [expr {$strip2_y + 0.29}]
+sense_n_rect li 1.34 [expr {$strip2_y + 0.035}] [expr {$right_ring - 0.04}] [expr {$strip2_y + 0.375}]
 sense_n_tap nsd nsc 1.3 [expr {$ring_y2 - 0.41}] $right_ring $ring_y2
-sense_n_tap nsd nsc 1.3 $ring_y1 1.71 $ring_y2
-sense_n_tap nsd nsc [expr {$right_ring - 0.41}] $ring_y1 $right_ring $ring_y2
+sense_n_tap nsd nsc 1.3 $strip2_y 1.71 $ring_y2
+sense_n_tap nsd nsc [expr {$right_ring - 0.41}] $strip2_y $right_ring $ring_y2
 
 sense_n_ring psd psc 0 0 $cell_w $cell_h 0.5
 sense_n_tap psd psc 0 [expr {$tap_y + 0.2}] $cell_w [expr {$tap_y + 0.7}]
+sense_n_tap psd psc 0 $tap2_y $cell_w [expr {$tap2_y + 0.5}]
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -782,15 +923,19 @@ proc sense_n_label {name layer x y {port 0}} {
 
 # ports in the order of the .subckt line, then the probed internal nets
 set ports {VDD VSS WELL TRIM3 TRIM2 TRIM1 TRIM0 RST DET BIAS}
-sense_n_label VDD  metal2 [expr {$n_ring_x + 0.6}] [sense_n_track_y latch_m VDD] 1
+sense_n_label VDD  metal1 $n_ring_x [expr {$strip_y + 1.0}] 1
 sense_n_label VSS  metal2 [expr {$p_ring_x + 0.6}] [sense_n_track_y match_d VSS] 2
 sense_n_label WELL metal3 $well_x [expr {$res_y - 0.2}] 3
-foreach {net k} {TRIM3 39 TRIM2 43 TRIM1 47 TRIM0 51 RST 29 DET 23 BIAS 21 G 59 VB 35 A 13} {
+foreach {net k} {TRIM3 48 TRIM2 43 TRIM1 47 TRIM0 51 RST 18 DET 19 BIAS 22 G 59 VB 61 A 12} {
     set x [expr {$column_x0 + $k * $column_pitch}]
     foreach column $columns {
         lassign $column cnet cx y1 y2
         if {$cnet eq $net && abs($cx - $x) < 0.01} {
-            sense_n_label $net metal3 $x [expr {($y1 + $y2) / 2.0}] [expr {[lsearch $ports $net] + 1}]
+            set layer metal3
+            foreach entry $shielded {
+                if {[lindex $entry 0] eq $net} {set layer metal4}
+            }
+            sense_n_label $net $layer $x [expr {($y1 + $y2) / 2.0}] [expr {[lsearch $ports $net] + 1}]
         }
     }
 }
@@ -818,8 +963,10 @@ foreach name [info globals] {
 # Coordinates are in Magic internal units of 5 nm. Devices sit in rows, and
 # every row sends its source and drain strips on metal 1 into the channel on
 # one side and its gates on metal 3 into the channel on the other. Channels
-# carry horizontal metal 2 tracks, and metal 3 trunks at the right join the
-# tracks of one net across channels.
+# carry horizontal metal 2 tracks, and metal 3 trunks join the tracks of one
+# net across channels. The bias and latch nets have their trunks at the left
+# and the reset, trim and output nets theirs at the right, so that the two
+# groups never run along the same stretch of a channel.
 
 set out $::env(LAYOUT_OUT)
 file mkdir $out
@@ -837,12 +984,12 @@ load sense_p
 
 set track_pitch   100   ;# 0.5 um of metal 2
 set track_half    32
-set track_margin  90
-set trunk_pitch   140   ;# 0.7 um of metal 3
+set track_margin  60
+set trunk_pitch   130   ;# 0.65 um of metal 3
 set trunk_half    35
 set unit_pitch    1000  ;# 5 um, one 0.5/4 unit and its gap
 set device_gap    60    ;# n diffusions 0.3 um apart, p ones abut their wells
-set row_margin    40
+set row_margin    25
 
 array set sense_p_term {}
 set sense_p_terms {}
@@ -1060,8 +1207,23 @@ proc sense_p_trunk_x {net} {
 
 # Stubs from every terminal to its track, then the tracks themselves
 proc sense_p_wire_channels {} {
-    global sense_p_terms channel_tracks track_half trunk_half trunk_reach jumpers
+    global sense_p_terms channel_tracks track_half trunk_half trunk_reach jumpers shields landings
     array set span {}
+
+    # via 2 landings for metal 4 drops
+    foreach landing $landings {
+        lassign $landing net x channel
+        set y [sense_p_track_y $channel $net]
+        sense_p_via2 $x $y
+        sense_p_paint metal3 [expr {$x - 35}] [expr {$y - 70}] [expr {$x + 35}] [expr {$y + 70}]
+        set span($channel,$net) [list $x $x $y]
+    }
+
+    # rail tracks drawn on past their last terminal, as shields
+    foreach shield $shields {
+        lassign $shield channel net x
+        set span($channel,$net) [list $x $x [sense_p_track_y $channel $net]]
+    }
 
     # metal 3 jumpers between the tracks of one net in two channels
     foreach jumper $jumpers {
@@ -1117,8 +1279,9 @@ proc sense_p_wire_trunks {} {
         if {![info exists trunk_reach($net)]} {error "trunk $net reaches no track"}
         set ys [lsort -integer $trunk_reach($net)]
         set tx [sense_p_trunk_x $net]
-        sense_p_paint metal3 [expr {$tx - $trunk_half}] [expr {[lindex $ys 0] - 37}] \
-            [expr {$tx + $trunk_half}] [expr {[lindex $ys end] + 37}]
+        set y0 [expr {[lindex $ys 0] - 37}]
+        set y1 [expr {max([lindex $ys end] + 37, $y0 + 140)}]
+        sense_p_paint metal3 [expr {$tx - $trunk_half}] $y0 [expr {$tx + $trunk_half}] $y1
     }
 }
 
@@ -1173,8 +1336,9 @@ proc sense_p_mim {name w l x y top_net bottom_net lift} {
     return $area
 }
 
-# MIM capacitor whose top plate runs left on metal 4 to a jumper at jumper_x
-proc sense_p_mim_to_jumper {name w l x y jumper_x bottom_net lift} {
+# MIM capacitor whose top plate drops on metal 4 at drop_x through via 3 onto
+# the tracks at drop_ys, and whose bottom plate runs up and over to its trunk
+proc sense_p_mim_drop {name w l x y drop_x drop_ys bottom_net lift} {
     global trunk_reach
     box values $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
@@ -1184,14 +1348,14 @@ proc sense_p_mim_to_jumper {name w l x y jumper_x bottom_net lift} {
     lassign [sense_p_bbox via3 $area] bx0 by0 bx1 by1
     lassign $area ax0 ay0 ax1 ay1
 
-    set route_y [expr {$ay1 + $lift}]
-    sense_p_paint metal4 [expr {$tx0 + 40}] [expr {$ty1 - 40}] [expr {$tx0 + 160}] [expr {$route_y + 40}]
-    sense_p_paint metal4 [expr {$jumper_x - 35}] [expr {$route_y - 40}] [expr {$tx0 + 160}] [expr {$route_y + 40}]
-    sense_p_via3 $jumper_x $route_y
+    set ys [lsort -integer $drop_ys]
+    sense_p_paint metal4 [expr {$drop_x - 40}] [expr {[lindex $ys 0] - 40}] \
+        [expr {$drop_x + 40}] [expr {$ty0 + 80}]
+    foreach drop_y $ys {sense_p_via3 $drop_x $drop_y}
 
-    set route_y [expr {$ay0 - $lift}]
+    set route_y [expr {$ay1 + $lift}]
     set trunk [sense_p_trunk_x $bottom_net]
-    sense_p_paint metal4 [expr {$bx0 - 16}] [expr {$route_y - 40}] [expr {$bx1 + 16}] [expr {$by0 + 40}]
+    sense_p_paint metal4 [expr {$bx0 - 16}] [expr {$by1 - 40}] [expr {$bx1 + 16}] [expr {$route_y + 40}]
     sense_p_paint metal4 [expr {$trunk - 35}] [expr {$route_y - 40}] [expr {$bx1 + 16}] [expr {$route_y + 40}]
     sense_p_via3 $trunk $route_y
     lappend trunk_reach($bottom_net) $route_y
@@ -1278,90 +1442,105 @@ proc sense_p_switch_row {slots} {
     return $items
 }
 
-# Small logic and the reference stack, in two groups that leave the gates
-# of the latch row below them a clear stretch of channel 6
-set row_n1 [list \
-    [list device xtb0n $nfet 0.42 0.15 1 {TRIMB0 VSS} TRIM0] \
-    [list device xtb1n $nfet 0.42 0.15 1 {TRIMB1 VSS} TRIM1] \
-    [list device xtb2n $nfet 0.42 0.15 1 {TRIMB2 VSS} TRIM2] \
-    [list device xtb3n $nfet 0.42 0.15 1 {TRIMB3 VSS} TRIM3] \
-    [list device xir1n $nfet 0.42 0.15 1 {RSTB VSS} RST] \
-    [list device xi3n $nfet 0.42 0.15 1 {D VSS} C] \
-    [list device xi4n $nfet 0.64 0.15 1 {DET VSS} D] \
+# N row: the reference stack and the clamp replica, then the N side of the
+# latch. The row is flipped so that its strips share channel 6 with the P
+# side. Every device on node A sits in this row, the cascode and the
+# feedback device in a well of their own, so that A stays a short track at
+# the foot of channel 6. The restore switch sits right under its P half, and
+# right of it every gate goes up into channel 6, so that the reset lines of
+# channel 5 pass no other gate.
+set row_nl [list \
     [list device xmq0 $nfet 1 2 1 {Q QS1} Q] \
     [list device xmq1 $nfet 1 2 1 {QS1 QS2} Q] \
     [list device xmq2 $nfet 1 2 1 {QS2 QS3} Q] \
     [list device xmq3 $nfet 1 2 1 {QS3 QS4} Q] \
     [list device xmq4 $nfet 1 2 1 {QS4 QS5} Q] \
-    [list at 39.0] \
     [list device xmq5 $nfet 1 2 1 {QS5 QS6} Q] \
     [list device xmq6 $nfet 1 2 1 {QS6 QS7} Q] \
     [list device xmq7 $nfet 1 2 1 {QS7 VSS} Q] \
     [list device xmlk $nfet 0.42 0.5 1 {VCL KM} VCL] \
-    [list device xmld0 $nfet 0.42 0.5 1 {KM KD1} KM] \
-    [list device xmld1 $nfet 0.42 0.5 1 {KD1 KD2} KM] \
-    [list device xmld2 $nfet 0.42 0.5 1 {KD2 KD3} KM] \
-    [list device xmld3 $nfet 0.42 0.5 1 {KD3 VSS} KM] \
-    [list gap 1.2] \
+    [list device xmld0 $nfet 0.42 0.5 1 {KM KD1} KM far] \
+    [list device xmld1 $nfet 0.42 0.5 1 {KD1 KD2} KM far] \
+    [list device xmld2 $nfet 0.42 0.5 1 {KD2 KD3} KM far] \
+    [list device xmld3 $nfet 0.42 0.5 1 {KD3 VSS} KM far] \
+    [list gap 0.1] \
     [list device xmk3 $pfet 1 0.5 1 {VCAS VBC} VCAS] \
     [list tap VBC] \
-]
-
-# N side of the latch and the restore devices, flipped so that their strips
-# share channel 7 with the P side and node A stays a short track
-set row_nl [list \
-    [list at 23.6] \
-    [list device xmkd $nfet 0.42 2 1 {VK VB} VK] \
-    [list device xmk2 $nfet 0.42 4 1 {VB G} VK] \
-    [list device xmswn $nfet 0.42 0.15 1 {VB G} RST] \
-    [list device xmds $nfet 0.84 0.15 1 {VSS DD} RSTB] \
-    [list device xi2n $nfet 0.42 0.15 1 {VSS C} B far] \
-    [list device xmd $nfet 0.42 0.5 1 {DD B} A far] \
+    [list at 36.1] \
     [list device xmcl $nfet 0.42 0.5 1 {VDD A} VCL] \
-    [list device xmu $nfet 1 2 1 {VSS A} Q] \
+    [list device xmu $nfet 1 2 1 {A VSS} Q] \
+    [list gap 0.1] \
+    [list device xmfb $pfet 0.42 0.15 1 {VDD A} B far] \
+    [list device xmc $pfet 0.42 0.15 1 {A DS} VCAS] \
+    [list tap VDD] \
+    [list gap 0.4] \
+    [list device xmd $nfet 0.42 0.5 1 {DD B} A far] \
+    [list device xmds $nfet 0.84 0.15 1 {DD VSS} RSTB] \
+    [list at 46.27] \
+    [list device xmswn $nfet 0.42 0.15 1 {VB G} RST] \
+    [list gap 0.5] \
+    [list device xmk2 $nfet 0.42 4 1 {G VB} VK far] \
+    [list device xmkd $nfet 0.42 2 1 {VB VK} VK far] \
+    [list at 58.27] \
+    [list device xi2n $nfet 0.42 0.15 1 {VSS C} B far] \
+    [list at 59.36] \
+    [list device xi3n $nfet 0.42 0.15 1 {D VSS} C far] \
+    [list at 60.45] \
+    [list device xi4n $nfet 0.64 0.15 1 {VSS DET} D far] \
+    [list at 61.54] \
+    [list device xir1n $nfet 0.42 0.15 1 {RSTB VSS} RST far] \
+    [list at 62.63] \
+    [list device xtb0n $nfet 0.42 0.15 1 {VSS TRIMB0} TRIM0 far] \
+    [list at 63.72] \
+    [list device xtb1n $nfet 0.42 0.15 1 {TRIMB1 VSS} TRIM1 far] \
+    [list at 64.81] \
+    [list device xtb2n $nfet 0.42 0.15 1 {VSS TRIMB2} TRIM2 far] \
+    [list at 65.90] \
+    [list device xtb3n $nfet 0.42 0.15 1 {TRIMB3 VSS} TRIM3 far] \
 ]
 
 # P side of the latch over the long keeper sources, whose strips sit only
-# at their ends, then a gap for the jumpers of G and DS
+# at their ends, then a gap where DS and G cross, the B pull-ups and the
+# same switching group as below
 set row_pl [list \
     [list device xmkf0 $pfet 0.42 20 1 {VK KF} BIAS] \
     [list device xmkf1 $pfet 0.42 20 1 {KF VDD} BIAS] \
-    [list device xmc $pfet 0.42 0.15 1 {DS A} VCAS] \
-    [list device xmfb $pfet 0.42 0.15 1 {A VDD} B far] \
     [list at 46.1] \
-    [list device xmsw $pfet 0.42 0.15 1 {G VB} RSTB] \
+    [list device xmsw $pfet 0.42 0.15 1 {VB G} RSTB] \
     [list device xmrb $pfet 0.42 0.15 1 {VDD B} RSTB] \
-    [list device xmdp0 $pfet 0.42 0.15 1 {B VDD} VPL] \
-    [list device xmdp1 $pfet 0.42 0.15 1 {VDD B} VPL] \
-    [list device xmdp2 $pfet 0.42 0.15 1 {B VDD} VPL] \
-    [list device xmdp3 $pfet 0.42 0.15 1 {VDD B} VPL] \
-    [list device xmdp4 $pfet 0.42 0.15 1 {B VDD} VPL] \
-    [list device xmdp5 $pfet 0.42 0.15 1 {VDD B} VPL] \
-    [list device xmdp6 $pfet 0.42 0.15 1 {B VDD} VPL] \
-    [list device xmdp7 $pfet 0.42 0.15 1 {VDD B} VPL] \
+    [list gap 0.5] \
+    [list device xmdp0 $pfet 0.42 0.15 1 {B VDD} VPL far] \
+    [list device xmdp1 $pfet 0.42 0.15 1 {VDD B} VPL far] \
+    [list device xmdp2 $pfet 0.42 0.15 1 {B VDD} VPL far] \
+    [list device xmdp3 $pfet 0.42 0.15 1 {VDD B} VPL far] \
+    [list device xmdp4 $pfet 0.42 0.15 1 {B VDD} VPL far] \
+    [list device xmdp5 $pfet 0.42 0.15 1 {VDD B} VPL far] \
+    [list device xmdp6 $pfet 0.42 0.15 1 {B VDD} VPL far] \
+    [list device xmdp7 $pfet 0.42 0.15 1 {VDD B} VPL far] \
+    [list at 58.09] \
     [list device xi2p $pfet 0.42 0.15 1 {VDD C} B far] \
-    [list device xmcr $pfet 0.42 0.5 1 {VBC VDD} VBC] \
-    [list device xmpd $pfet 0.42 0.15 1 {VPL VDD} VPL] \
-    [list device xmlf $pfet 0.42 0.15 1 {VCL VDD} VPL] \
+    [list device xi3p $pfet 0.42 0.15 1 {D VDD} C far] \
+    [list device xi4p $pfet 1.26 0.15 1 {VDD DET} D far] \
+    [list device xir1p $pfet 0.42 0.15 1 {RSTB VDD} RST far] \
+    [list device xtb0p $pfet 0.42 0.15 1 {VDD TRIMB0} TRIM0 far] \
+    [list device xtb1p $pfet 0.42 0.15 1 {TRIMB1 VDD} TRIM1 far] \
+    [list device xtb2p $pfet 0.42 0.15 1 {VDD TRIMB2} TRIM2 far] \
+    [list device xtb3p $pfet 0.42 0.15 1 {TRIMB3 VDD} TRIM3 far] \
 ]
 
 set sense_row_x [expr {45.2 - 6.5 * 3.02}]
 
-# bias mirror and logic, then the sense device in the middle of its
-# replica and reference units, right above the cascode
+# bias mirror and the diodes of the latch bias, then the sense device in the
+# middle of its replica and reference units
 set row_p1 [list \
     [list device xmb0 $pfet 1 2 1 {BIAS VDD} BIAS] \
     [list device xmb1 $pfet 1 2 1 {VN NB1} BIAS] \
     [list device xmb2 $pfet 1 2 1 {NB1 NB2} BIAS] \
     [list device xmb3 $pfet 1 2 1 {NB2 NB3} BIAS] \
     [list device xmb4 $pfet 1 2 1 {NB3 VDD} BIAS] \
-    [list device xtb0p $pfet 0.42 0.15 1 {TRIMB0 VDD} TRIM0] \
-    [list device xtb1p $pfet 0.42 0.15 1 {TRIMB1 VDD} TRIM1] \
-    [list device xtb2p $pfet 0.42 0.15 1 {TRIMB2 VDD} TRIM2] \
-    [list device xtb3p $pfet 0.42 0.15 1 {TRIMB3 VDD} TRIM3] \
-    [list device xir1p $pfet 0.42 0.15 1 {RSTB VDD} RST] \
-    [list device xi3p $pfet 0.42 0.15 1 {D VDD} C] \
-    [list device xi4p $pfet 1.26 0.15 1 {DET VDD} D] \
+    [list device xmcr $pfet 0.42 0.5 1 {VDD VBC} VBC] \
+    [list device xmpd $pfet 0.42 0.15 1 {VPL VDD} VPL] \
+    [list device xmlf $pfet 0.42 0.15 1 {VDD VCL} VPL] \
     [list at $sense_row_x] \
     [list device xpdummy0 $pfet 2 0.5 3 {VDD VDD VDD VDD} VDD] \
     [list device xmp0 $pfet 2 0.5 3 {Q RQ1 Q RQ1} VR] \
@@ -1369,7 +1548,7 @@ set row_p1 [list \
     [list device xmp2 $pfet 2 0.5 3 {RQ2 RQ3 RQ2 RQ3} VR] \
     [list device xmp3 $pfet 2 0.5 3 {RQ4 RQ3 RQ4 RQ3} VR] \
     [list device xmr0 $pfet 2 0.5 3 {VREP RP1 VREP RP1} VREP] \
-    [list device xms $pfet 2 0.5 3 {DS VDD DS VDD} G far] \
+    [list device xms $pfet 2 0.5 3 {DS VDD DS VDD} G] \
     [list device xmr1 $pfet 2 0.5 3 {VDD RP1 VDD RP1} VREP] \
     [list device xmp4 $pfet 2 0.5 3 {RQ4 RQ5 RQ4 RQ5} VR] \
     [list device xmp5 $pfet 2 0.5 3 {RQ6 RQ5 RQ6 RQ5} VR] \
@@ -1378,24 +1557,29 @@ set row_p1 [list \
     [list device xpdummy1 $pfet 2 0.5 3 {VDD VDD VDD VDD} VDD] \
 ]
 
-# node G and DS cross the P latch row beside the cascode
+# DS crosses the P latch row from the cascode to the sense device, and the
+# gate capacitor lands on G in channel 6
 set jumpers [list \
-    [list G  [sense_p_um 45.2] 7 8] \
-    [list DS [sense_p_um 44.3] 7 8] \
+    [list DS [sense_p_um 43.35] 6 7] \
+]
+set landings [list \
+    [list G [sense_p_um 45.2] 6] \
 ]
 
 # ---------------------------------------------------------------------------
 # Channel tracks and trunks
 # ---------------------------------------------------------------------------
 
-set resistor_l 14.72   ;# 38 fingers extract as 560 um
-set tie_l      15.82   ;# 4 fingers extract as 59.5 um
-set trunk_origin      [sense_p_um 68.5]
-set trunk_origin_left [sense_p_um -2.3]
+set resistor_fingers 46
+set resistor_l       12.14   ;# 46 fingers extract as 560 um
+set tie_fingers      6
+set tie_l            10.51   ;# 6 fingers extract as 59.5 um
+set trunk_origin      [sense_p_um 67.8]
+set trunk_origin_left [sense_p_um -1.0]
 
 # TRACKS BEGIN
-set trunk_nets {VSS WELL VB VDD VR VREP VCAS VPL KM VBC VCL -}
-set trunk_nets_left {VN Q VK BIAS - TRIM0 TRIM1 TRIM2 TRIM3 TRIMB0 TRIMB1 TRIMB2 TRIMB3 D DET RSTB C RST}
+set trunk_nets {RSTB RST DET TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIM0 TRIM1 TRIM2 TRIM3}
+set trunk_nets_left {VSS VDD VN VR VREP VB VPL VCAS Q BIAS VBC VCL WELL}
 set channel_tracks(0) {
     {TRIMB3}
     {TRIMB2}
@@ -1405,7 +1589,6 @@ set channel_tracks(0) {
     {TRIM2}
     {TRIM1}
     {TRIM0}
-    {}
 }
 set channel_tracks(1) {
     {VSS}
@@ -1419,12 +1602,12 @@ set channel_tracks(2) {
     {VN}
 }
 set channel_tracks(3) {
-    {VSS}
     {VN U37}
-    {U34 U22 U35 VCAS}
+    {U34 U22 U35}
     {VR}
     {VREP}
-    {U11 U36 U23}
+    {VCAS U11 U36 U23}
+    {VSS}
 }
 set channel_tracks(4) {
     {TRIMB3}
@@ -1437,78 +1620,74 @@ set channel_tracks(4) {
     {VPL}
     {VB}
 }
+# Track 1 of channel 5 stays empty, because the Q, VCL and VCAS gates
+# coming down from the N row meet the VN gates coming up from the unit row.
+# In channel 6 the tracks that hold only trim and reset nets at the right
+# keep A, DS, G and B off the rail and bias tracks on their left stretch.
 set channel_tracks(5) {
-    {RSTB}
-    {DET}
-    {D}
-    {TRIMB3}
-    {TRIMB2}
-    {TRIMB1}
-    {TRIMB0}
-    {VSS}
-    {Q QS1 QS2 QS3 QS4 QS5 QS6 QS7 VCL}
     {VN}
-    {KM}
-    {KD1 KD2 KD3 VCAS}
-    {VBC}
+    {}
+    {Q}
+    {VCL}
+    {VCAS}
+    {VDD}
+    {RSTB}
+    {RST}
+    {VSS}
 }
 set channel_tracks(6) {
-    {RST}
-    {C}
-    {RSTB}
-    {D}
-    {TRIM3}
+    {Q QS1 QS2 QS3 QS4 QS5 QS6 QS7 KD1 KD2 KD3 A C DET}
+    {KM DD TRIM0}
+    {VSS}
+    {VB RSTB}
+    {VK TRIMB0}
+    {VCL TRIM1}
+    {DS D}
+    {VCAS TRIMB1}
+    {KF G}
+    {VBC TRIMB2}
+    {VPL TRIMB3}
     {TRIM2}
-    {TRIM1}
-    {TRIM0}
-    {}
-    {VK VCL}
-    {Q KM}
-    {VCAS}
+    {B TRIM3}
+    {RST}
+    {VDD}
 }
 set channel_tracks(7) {
-    {C}
-    {VSS}
-    {A}
     {VDD}
-    {VK VB}
-    {KF G VBC}
-    {DD DS VPL}
-    {B VCL}
+    {VN RSTB}
+    {VSS}
+    {BIAS RQ3 RP1 RQ5 RQ7}
+    {Q RQ2 RQ4 RQ6}
+    {NB1 NB2 NB3 RQ1}
+    {VREP}
+    {VBC}
+    {VPL}
+    {VCL DS}
 }
 set channel_tracks(8) {
-    {RSTB}
-    {DET}
-    {D}
-    {TRIMB3}
-    {TRIMB2}
-    {TRIMB1}
-    {TRIMB0}
+    {BIAS G}
+    {VBC}
+    {VPL}
     {VDD}
-    {BIAS RQ3 RP1 RQ5 RQ7}
-    {Q RQ2 RQ4 RQ6 VBC}
-    {VN NB1 NB2 NB3 RQ1 VREP}
-    {VCAS}
-    {DS VPL}
-    {G}
-}
-set channel_tracks(9) {
-    {RST}
-    {C}
-    {D}
-    {TRIM3}
-    {TRIM2}
-    {TRIM1}
-    {TRIM0}
-    {VDD}
-    {BIAS VR}
+    {VR}
     {VREP}
     {VB}
     {WELL}
 }
-for {set i 0} {$i < 10} {incr i} {set channel_skip($i) 0; set channel_extra($i) 0}
-set channel_extra(7) 260
-set channel_skip(9) 260
+for {set i 0} {$i < 9} {incr i} {set channel_skip($i) 0; set channel_extra($i) 0}
+
+# The dummy gates of the last unit row rise to the top of channel 5, under
+# the gate stacks of the flipped N row.
+set channel_extra(5) 40
+
+# The reset lines of channels 5 and 7 run along the ends of the mirror,
+# keeper and reference rows, so the rail tracks beside them go on to the
+# trunks.
+set shields [list \
+    [list 5 VDD [expr {[sense_p_trunk_x RST] + 100}]] \
+    [list 5 VSS [expr {[sense_p_trunk_x RST] + 100}]] \
+    [list 7 VSS [expr {[sense_p_trunk_x RSTB] + 100}]] \
+]
 # TRACKS END
 
 # ---------------------------------------------------------------------------
@@ -1521,7 +1700,6 @@ set rows [list \
     [list 1 [sense_p_unit_row $slots_u2 1.0 u2]] \
     [list 0 [sense_p_switch_row $slots_u2]] \
     [list 0 [sense_p_unit_row $slots_u3 0 u3]] \
-    [list 0 $row_n1] \
     [list 1 $row_nl] \
     [list 0 $row_pl] \
     [list 0 $row_p1] \
@@ -1539,48 +1717,51 @@ foreach row $rows {
     incr index
 }
 
-# resistor channel, then the snakes and the capacitors above them
+# resistor channel, then the snakes, which reach over the left trunks, and
+# the capacitors above them
 set resistor_channel $index
 set channel_y($index) $y
 set y [expr {$y + [sense_p_channel_height $index]}]
 set resistor_y [expr {$y + 100}]
-set x $row_origin
-set area [sense_p_snake xrf $resistor_l 38 $x $resistor_y VREP VB $index]
+set x [expr {[sense_p_trunk_x [lindex $trunk_nets_left end]] + 60}]
+set area [sense_p_snake xrf $resistor_l $resistor_fingers $x $resistor_y VREP VB $index]
 set x [expr {[lindex $area 2] + 200}]
-set area [sense_p_snake xrt $resistor_l 38 $x $resistor_y VR VREP $index]
-set x [expr {[lindex $area 2] + 200}]
-set area [sense_p_snake xrtie $tie_l 4 $x $resistor_y WELL VDD $index]
+set area [sense_p_snake xrt $resistor_l $resistor_fingers $x $resistor_y VR VREP $index]
 set resistor_top [lindex $area 3]
-set resistor_right [lindex $area 2]
+set x [expr {[lindex $area 2] + 200}]
+set area [sense_p_snake xrtie $tie_l $tie_fingers $x $resistor_y WELL VDD $index]
+set resistor_top [expr {max($resistor_top, [lindex $area 3])}]
 
-set cap_y [expr {$resistor_y + [sense_p_um 2.8]}]
-sense_p_mim xcvb 10 10 [sense_p_um 44.0] $cap_y VB VSS 180
+set cap_y [expr {$resistor_y + [sense_p_um 1.0]}]
+sense_p_mim xcvb 10 10 [sense_p_um 8.0] $cap_y VB VSS 180
 
-# The gate capacitor sits right of the trunks, level with the G track of
-# channel 8, and joins the G jumper on metal 4.
-set gate_y [sense_p_track_y 8 G]
-set cap_x [expr {$trunk_origin + [llength $trunk_nets] * $trunk_pitch + 200}]
-sense_p_mim_to_jumper xcc 9.85 9.85 $cap_x [expr {$gate_y - 180 - [sense_p_um 10.25]}] \
-    [sense_p_um 45.2] WELL 180
+# The gate capacitor sits over the snakes right above the sense device. Its
+# top plate drops on metal 4 straight over the sense gate, which it meets in
+# channel 8, to the G track of channel 6, because metal 4 loads G less than
+# a metal 3 jumper through the rows and channel 7 would.
+set gate_x [sense_p_um 45.2]
+set cap_x [expr {$gate_x - [sense_p_um 5.0]}]
+sense_p_mim_drop xcc 9.85 9.85 $cap_x $cap_y $gate_x \
+    [list [sense_p_track_y 6 G] [sense_p_track_y 8 G]] WELL 360
 
 # ---------------------------------------------------------------------------
 # Guard rings
 # ---------------------------------------------------------------------------
 
-# n-well ring of both PMOS rows, tied to VDD through a stub in channel 7
+# n-well ring of both PMOS rows, tied to VDD through a stub in channel 6
 set well_x0 [expr {$row_origin - 300}]
-set well_x1 [expr {$row_origin + [sense_p_um 64.45] + 300}]
-set well_y0 [expr {$row_y(7) - 230}]
-set well_y1 [expr {$row_top(8) + 230}]
+set well_x1 [expr {$row_origin + [sense_p_um 66.45] + 300}]
+set well_y0 [expr {$row_y(6) - 230}]
+set well_y1 [expr {$row_top(7) + 230}]
 sense_p_ring nsubdiff nsc $well_x0 $well_y0 $well_x1 $well_y1
 sense_p_paint nwell [expr {$well_x0 - 40}] [expr {$well_y0 - 40}] \
     [expr {$well_x1 + 40}] [expr {$well_y1 + 40}]
 sense_p_mcon [expr {$row_origin - 150}] [expr {$well_y0 + 41}]
-sense_p_terminal 7 VDD m1 [expr {$row_origin - 150}] [expr {$well_y0 + 41}]
+sense_p_terminal 6 VDD m1 [expr {$row_origin - 150}] [expr {$well_y0 + 41}]
 
 # substrate ring round the whole cell, tied to the VSS trunk
 set ring_x0 [expr {$trunk_origin_left - [llength $trunk_nets_left] * $trunk_pitch - 300}]
-set ring_x1 [expr {$cap_x + [sense_p_um 12.0]}]
+set ring_x1 [expr {[sense_p_trunk_x [lindex $trunk_nets end]] + 335}]
 set ring_y0 -500
 set ring_y1 [expr {$resistor_top + 400}]
 sense_p_ring psubdiff psc $ring_x0 $ring_y0 $ring_x1 $ring_y1
