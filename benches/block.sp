@@ -18,7 +18,7 @@ Block bench: drawn sensors with the bias, injectors and trim search, 50 fC on ea
 .param t_n           = 115u
 .param t_p           = 118u
 .param t_end         = 119u
-.param clock_stop    = 55u
+.param clock_stop    = 58u
 .param clock_restart = 113u
 .param bisect        = 0
 .param code_n        = 1

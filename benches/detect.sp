@@ -19,7 +19,7 @@ Detect bench: trim search, 50 fC strikes, latency and charge bisection
 .param t_n_large = 121u
 .param t_p_large = 124u
 .param t_end     = 126u
-.param clock_stop    = 55u
+.param clock_stop    = 58u
 .param clock_restart = 113u
 .param bisect    = 0
 .param code_n    = 1

@@ -9,7 +9,7 @@ Test charge injector bench
 
 .param vdd           = 1.8
 .param t_test        = 42u
-.param clock_stop    = 55u
+.param clock_stop    = 58u
 .param clock_restart = 69u
 .param bisect        = 0
 .param code_n        = 1

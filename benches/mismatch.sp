@@ -11,7 +11,7 @@ Mismatch bench: trim search and one 50 fC strike per well
 .param mc_mm_switch  = 1
 .param vdd           = 1.8
 .param t_test        = 42u
-.param clock_stop    = 55u
+.param clock_stop    = 58u
 .param clock_restart = 113u
 .param bisect        = 0
 .param code_n        = 1

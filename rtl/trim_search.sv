@@ -28,7 +28,10 @@ module trim_search (
 
     localparam logic [3:0] CODE_FIRST  = 4'b1111;
     localparam logic [3:0] CODE_LAST   = 4'b0001;
-    localparam logic [4:0] STEP_RESET  = 5'd4;
+    // The reset between codes lasts 320 ns. On the drawn sensors node A and
+    // the reference lines take 100 to 300 ns to recover from a flag and a
+    // code step, and a shorter reset judged each code against the last.
+    localparam logic [4:0] STEP_RESET  = 5'd16;
     localparam logic [4:0] WATCH_LAST  = 5'd31;
 
     // The long reset lasts 500 ns, five time constants of the slowest well

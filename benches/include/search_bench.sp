@@ -35,9 +35,10 @@ xsearch vdd_aux 0 clock_on rstn test clear load cn3 cn2 cn1 cn0 cp3 cp2 cp1 cp0 
 +       trim_n3 trim_n2 trim_n1 trim_n0 trim_p3 trim_p2 trim_p1 trim_p0 rst_n rst_p
 +       busy done defective_n defective_p trim_harness
 
-* System clock, stopped while the pair waits. It runs from the start, so that
-* the logic's first edge under reset replaces the model's all-zero start-up
-* codes with 0001 within 20 ns.
+* System clock, stopped while the pair waits. The longest search (15 codes of
+* 48 cycles) ends 15 us after t_test, so clock_stop must come later than that.
+* The clock runs from the start, so that the logic's first edge under reset
+* replaces the model's all-zero start-up codes with 0001 within 20 ns.
 vclock   clock_on 0  pwl(0 {vdd} {clock_stop} {vdd} {clock_stop+10n} 0
 +                        {clock_restart} 0 {clock_restart+10n} {vdd})
 vreset   rstn 0  pwl(0 0 {t_rstn} 0 {t_rstn+100n} {vdd})

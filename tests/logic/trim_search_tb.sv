@@ -25,7 +25,7 @@ module sensor_stub (
         flag = 1'b0;
 
     // Codes above the landing code flag idle a set time after release. The
-    // delay stays under 36 cycles so the next release is never missed.
+    // delay stays under 48 cycles so the next release is never missed.
     always @(negedge reset) begin
         if (trim > landing || trim == disturb_code) begin
             if (trim == disturb_code)
@@ -51,7 +51,8 @@ module trim_search_tb;
 
     localparam real PERIOD     = 20.0;
     localparam int  LONG_RESET = 25;
-    localparam int  CODE_SPAN  = 36;
+    localparam int  STEP_RESET = 16;
+    localparam int  CODE_SPAN  = 48;
     localparam int  SYNC_START = 3;
     localparam int  SETTLE     = 1024;
     localparam int  TIMEOUT    = 3000;
@@ -129,7 +130,7 @@ module trim_search_tb;
             run_length++;
         end else if (reset_last) begin
             reset_pulses++;
-            if (run_length == 4)
+            if (run_length == STEP_RESET)
                 short_pulses++;
             else if (run_length != LONG_RESET)
                 other_pulses++;
