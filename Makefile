@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check layout layout-png detect thresholds crossings window-hold test script-test \
+.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings window-hold test script-test \
         signoff pending clean
 
 all: views detect
@@ -85,6 +85,11 @@ layout-png: layout
 
 detect: views
 	signoff sim $(CONFIG) detect --corner $(CORNER)
+
+# The detect bench with the schematics of the drawn cells, outside CI
+detect-schematic: views
+	sed '/^layout *= *"build\/layout\//d' $(CONFIG) > $(BUILD)/schematic.toml
+	signoff sim $(BUILD)/schematic.toml detect --corner $(CORNER) -j 3 --out $(BUILD)/detect_schematic
 
 # Trip point at every code, outside CI
 thresholds: tools

@@ -304,6 +304,14 @@ are from the schematic unless a note says otherwise.
      - The bench drives reset with 1 ns edges, as the trim search's driver
        does. The P latch's sensitivity to a slow reset edge is listed in
        ``signoff/pending``.
+   * - The first drawn cut missed 50 fC on both extracted sensors at tt,
+       and the N search landed three codes less sensitive than on the
+       schematic.
+     - Reset and trim lines ran beside the bias and reference lines, and
+       every release kicked VR, SR, VCAS and VQ by 25 to 73 mV. The latch
+       nodes also carried several times their devices' capacitance.
+     - Shielded and regrouped wiring, and a longer reset between codes
+       (section 6). The extracted latches stay slower than the schematic's.
 
 1.5 Trim search
 ---------------
@@ -327,6 +335,10 @@ are from the schematic unless a note says otherwise.
        exits 0 on a failed build.
      - The wrapper is linked in as trim_search_cosim.v, the old library is
        removed first and the new one looked for afterwards.
+   * - On the drawn sensors the search stepped past codes that hold.
+     - Node A and the reference lines need 100 to 300 ns to recover from a
+       flag and a code step, and the reset between codes lasted 80 ns.
+     - The reset between codes lasts 16 cycles (320 ns).
 
 2 Trim steps
 ============
@@ -741,3 +753,211 @@ signoff/tbics.toml clamp`` on the schematic.
      - yes / yes
      - yes / yes
      - yes / yes
+
+6 Drawn sensors
+===============
+
+Both latches with their trim arrays are drawn by one Magic script,
+``layout/sense.tcl``, from the kit's device generators (``make layout``).
+Each cell is a stack of device rows with metal 2 channels between them and
+metal 3 columns or trunks across them. In the N-sensor the PMOS mirror units
+of the bias rail, the cascode bias and the reference, and the fifteen trim
+units, share one common-centroid row at a 1.45 um pitch with a dummy at each
+end. The sense units interleave with the replica stack and the reference
+units in one NMOS row with dummies at both ends. In the P-sensor the trim
+units share two common-centroid NMOS rows with the bias diodes, each beside
+the row of its switches, and the restore-level units share a third with the
+latch bias units, all with dummies at both ends. The sense device
+interleaves with the reference stack. The latch devices of each
+sensor sit in one pair of rows, the poly resistors are snakes along the top
+and the MIM capacitors lie over them. A p-tap ring surrounds each cell and
+an n-tap ring each n-well. The layouts are drawn in ``doc/sense_n_layout.png``
+and ``doc/sense_p_layout.png`` (``make layout-png``).
+
+6.1 First cut
+-------------
+
+The first cut passed DRC, LVS and extraction on both cells (``signoff run
+signoff/sense.toml --only drc,lvs,pex``), but the extracted sensors missed
+50 fC at tt. The table compares the detect bench at tt, 1.80 V and 27 C on
+the schematics without wire estimates (``make detect-schematic``), on the
+extraction (``signoff sim signoff/tbics.toml detect``) and on the extraction
+with every coupling and wire capacitor of both sensors removed (a hand run
+of the same deck). A hand run in this section reruns the deck, netlist and
+start-up file that ``signoff sim`` wrote, with the extracted netlist edited
+as stated, and serves as a diagnosis only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure at tt
+     - Schematic
+     - First cut, extracted
+     - Extracted, no wire capacitance
+   * - Searched code, N / P
+     - 0110 / 1001
+     - 0011 / 1000
+     - 0110 / 1001
+   * - 50 fC caught, N / P
+     - yes / yes
+     - no / no
+     - yes / yes
+   * - Latency, N / P (ns)
+     - 1.67 / 3.28
+     - none / none
+     - 1.67 / 3.51
+   * - Smallest caught charge, N / P (fC)
+     - 25.0 / 39.1
+     - 84.4 / none up to 150
+     - 25.0 / 40.6
+   * - Sense gate step, N / P (mV/fC)
+     - 0.81 / 0.58
+     - 0.75 / 0.53
+     - 0.81 / 0.58
+
+The devices are therefore right and the wiring is not. The static trip per
+code on the extraction (``signoff sim signoff/tbics.toml thresholds``, tt)
+lies within 2.5 mV of the schematic's at 27 C, for example N 0111 at 13.6
+against 10.9 mV and P 1000 at 26.0 against 24.4 mV, so the loss is dynamic.
+The waveforms of the N-sensor during the search show it. At each release of
+the latch reset RST falls and kicks VR by -44 mV, SR by -73 mV, VCAS by
+-53 mV, VC by -28 mV and VQ by -25 mV, and they recover over 100 to 300 ns.
+A code step kicks VQ by up to 150 mV. The sensor then flags on its own 50 to
+100 ns after a release at codes 0101 and 0110, the search lands three codes
+less sensitive, and at that code a 50 fC strike no longer reaches the trip.
+The couplings behind the kicks were RST to BIAS 0.95 fF, to VR 0.43 fF and to
+VQ 0.44 fF, and the trim unit drains to VQ up to 1.6 fF, because the reset
+and bias lines shared a channel on adjacent metal 2 tracks. In the P-sensor
+the latch's first inverter output C carried 30.7 fF, 8.9 fF of it beside the
+reset line, and BIAS coupled 2.1 fF to TRIM0 and 1.2 fF to RSTB. Removing
+only the latch nodes' capacitors brought the smallest caught P charge from
+131 to 59 fC.
+
+6.2 Second cut
+--------------
+
+The second cut regroups the wiring of both sensors. In the N-sensor every
+switching vertical (RST, the latch's B, C and DET, the trim lines and the
+trim unit drains) runs on metal 4 over a grounded metal 3 strip, the trim
+switch row sits under the mirror and away from the latch, the n-well is
+split into a latch well and a mirror well, and each mixed channel has a VSS
+track between its switching and quiet tracks. In the P-sensor the bias and
+latch nets join on trunks at the left and the reset, trim and output nets on
+trunks at the right, with supply tracks beside the reset lines. The output
+chain, reset inverter and trim inverters moved to the right end of the latch
+rows, the gate capacitor sits over the resistors, and the cell shrank from
+9470 to 5960 um2. The table gives the couplings from switching nets into
+each quiet net, from the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - First cut (fF)
+     - Second cut (fF)
+   * - N: VR, from every switching net
+     - 1.11
+     - 0.01
+   * - N: VQ
+     - 1.38
+     - 0.63
+   * - N: VCAS
+     - 0.73
+     - 0.18
+   * - N: BIAS
+     - 1.74
+     - 0.57
+   * - P: all quiet nets together
+     - 19.3
+     - 2.15
+   * - P: node C, total
+     - 30.7
+     - 4.65
+   * - P: node A, total
+     - 5.7
+     - 2.86
+
+The searches then landed at N 0101 and P 1001 at tt, but both sensors still
+missed 50 fC (smallest caught charge N 56 fC, P 81 fC). Hand runs of the
+extracted deck with groups of capacitors removed showed that what remains is
+the plain wire and device-internal capacitance of the slow nodes. With every
+coupling removed and only the capacitance to ground kept, the N search
+reached 0110 but the N latency was 3.07 ns. The P latch's node A has about
+2 fF of its own devices, and the 2.9 fF of wiring on it, much of it inside
+the kit's generated devices, cuts its slew almost threefold.
+
+6.3 Longer reset between codes
+------------------------------
+
+Node A and the reference lines of the drawn N-sensor recover from a flag and
+a code step in 100 to 300 ns, longer than the search's 80 ns reset, so a code
+was judged while the last one's disturbance was still present. The reset
+between codes was raised to 16 cycles (320 ns). With it the N search lands
+at 0110 on the extraction at tt, as on the schematic, and catches 50 fC, but
+the latency is 4.67 ns and the smallest caught charge 46.9 fC. Removing the
+capacitors of node A alone gave 2.86 ns and 32.8 fC, of node B alone
+3.38 ns, and of A, B, C and DD together 2.29 ns and 28.1 fC (hand runs).
+
+6.4 State
+---------
+
+The table gives the detect bench of the CI run on the extraction, with the
+second cut and the 320 ns reset between codes, beside the schematic
+(``make detect-schematic``) at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure, schematic / extracted
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 105 C
+   * - Searched code, N
+     - 0110 / 0110
+     - 0101 / 0101
+     - 0110 / 0110
+   * - Searched code, P
+     - 1001 / 1001
+     - 1010 / 1010
+     - 1000 / 1001
+   * - Latency, N (ns)
+     - 1.67 / 4.69
+     - 2.04 / none
+     - 1.44 / 4.69
+   * - Latency, P (ns)
+     - 3.26 / none
+     - 4.12 / none
+     - 2.90 / none
+   * - Smallest caught charge, N (fC)
+     - 25.0 / 46.9
+     - 26.6 / 59.4
+     - 28.1 / 45.3
+   * - Smallest caught charge, P (fC)
+     - 39.1 / 81.3
+     - 42.2 / 109.4
+     - 37.5 / 56.3
+
+The searches agree, so the trim and the reference survive the drawing. The
+decision does not. Every latch node runs at a few hundred nanoamps to a
+microamp, so a few femtofarads of wiring change its slew in proportion, and
+the 5 uA quiescent budget (4.97 uA used at tt) leaves no current to buy it
+back. A fourth attempt moved the N clamp level toward the latch's trip by
+halving the clamp replica devices (a hand run of the extracted deck at the
+three corners). Node A then idled 16 to 49 mV lower and the latency fell by
+about 0.25 ns at tt and ff, with the same misses, so the change was not
+kept. The
+regeneration charge of node A, its capacitance times the swing from its idle
+level to the latch's turnover, is about 2 fC on the drawn N-sensor (some
+0.35 V on about 6 fF), against
+the 0.3 to 0.4 fC that the budget review asks for against activity spikes.
+The next cut must set that charge on the drawn capacitance, with a latch
+whose turnover sits closer to node A's idle level, and place the devices of
+node A and B as one compact group. The rows stand in ``signoff/pending``
+with their extracted figures.
+
+The pair takes 9462 um2 (N 3502 um2, P 5960 um2) against the goal of
+1200 um2. Its poly resistors and MIM capacitors alone cover about 1400 um2,
+so the goal needs a circuit with less passive area as well.

@@ -26,43 +26,68 @@ well checks the trimmed sensor on a tester.
 
 ## 1 Results
 
-No block is drawn yet, so every figure below comes from the schematic
-(transistors with estimated wire loads). The monitored block is the lumped
-fixture calibrated against the block with all 256 cells at transistor level.
-The figures were made by the CI run of `signoff run signoff/tbics.toml`
-(benches detect, hold, keeper, inject, quiescent, powerup, calibrate and
-mismatch), and the trim steps by `make thresholds` at tt. The rows that are
-not met are listed in section 3 and in `signoff/pending`.
+Both sensor latches with their trim arrays are drawn in Magic
+(`layout/sense.tcl`) and pass DRC and LVS. The CI run of `signoff run
+signoff/tbics.toml` simulates every row on the drawn sensors, extracted by
+Magic with their wiring capacitance, while the bias block, the injectors
+and the logic stay schematics. Those figures are the extracted columns
+below. The schematic columns come from `make detect-schematic`, which runs
+the same detect bench with the two sensors as schematics (no wire
+estimates). The monitored block is the lumped fixture calibrated against the
+block with all 256 cells at transistor level. The rows that are not met are
+listed in section 3 and in `signoff/pending`.
+
+The detect bench gives these figures on both netlists.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| Searched code, N / P | 0110 / 1001 | 0110 / 1001 | 0101 / 1010 | 0101 / 1010 | 0110 / 1000 | 0110 / 1001 |
+| 50 fC caught, N / P | yes / yes | yes / no | yes / yes | no / no | yes / yes | yes / no |
+| Latency from strike current peak, N / P (ns) | 1.67 / 3.26 | 4.69 / none | 2.04 / 4.12 | none / none | 1.44 / 2.90 | 4.69 / none |
+| Smallest caught charge, N / P (fC) | 25.0 / 39.1 | 46.9 / 81.3 | 26.6 / 42.2 | 59.4 / 109.4 | 28.1 / 37.5 | 45.3 / 56.3 |
+| Well step, N / P (mV/fC) | 0.88 / 0.63 | 0.86 / 0.61 | 0.78 / 0.57 | 0.77 / 0.56 | 1.00 / 0.70 | 0.98 / 0.69 |
+| Sense gate step, N / P (mV/fC) | 0.81 / 0.58 | 0.74 / 0.55 | 0.74 / 0.53 | 0.67 / 0.51 | 0.92 / 0.64 | 0.82 / 0.61 |
+| 50 fC caught after 150 fC and a prompt clear, N / P | yes / yes | yes / no | yes / yes | no / no | yes / yes | yes / no |
+
+"None" means no flag within the bench's 5 ns window. The other benches ran
+only on the extraction, in the same CI run.
 
 | Figure | tt, 1.80 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 105 C | Bench |
 |---|---|---|---|---|
-| Searched code, N / P | 0110 / 1001 | 0101 / 1001 | 0110 / 1000 | detect |
-| 50 fC caught, N / P | yes / yes | yes / yes | yes / yes | detect |
-| Latency from strike current peak, N / P (ns) | 1.83 / 3.53 | 2.31 / 4.63 | 1.71 / 3.11 | detect |
-| Smallest caught charge, N / P (fC) | 25.0 / 40.6 | 28.1 / 50.0 | 29.7 / 35.9 | detect |
-| Well step, N / P (mV/fC) | 0.88 / 0.63 | 0.78 / 0.57 | 1.00 / 0.70 | detect |
-| Sense gate step, N / P (mV/fC) | 0.81 / 0.57 | 0.73 / 0.53 | 0.92 / 0.64 | detect |
-| 50 fC caught after 150 fC and a prompt clear, N / P | yes / yes | yes / no | yes / yes | detect |
 | No false flag under 1 us of LFSR workload, N / P | yes / yes | yes / yes | yes / yes | hold |
-| Peak well excursion at the clock edges, N / P (mV) | 20.3 / 30.9 | 21.1 / 30.7 | 21.2 / 30.9 | hold |
-| Longest excursion beyond 10 mV, N / P (ns) | 0.07 / 0.14 | 0.11 / 0.17 | 0.07 / 0.24 | hold |
-| Node A's largest move toward its trip, N / P (mV) | 20.7 / 20.7 | 19.8 / 18.0 | 18.0 / 22.0 | hold |
+| Well step at the clock edges toward detect, N / P (mV) | 19.9 / 30.1 | 20.5 / 29.3 | 20.6 / 30.2 | hold |
+| Longest excursion beyond 10 mV, N / P (ns) | 0.07 / 0.13 | 0.11 / 0.16 | 0.07 / 0.24 | hold |
+| Node A's largest move toward its trip, N / P (mV) | 13.6 / 11.0 | 12.9 / 11.1 | 11.4 / 12.9 | hold |
 | Effective p-well / n-well capacitance, all-transistor block (pF) | 1.08 / 1.50 | 1.21 / 1.64 | 0.95 / 1.34 | calibrate |
 | Idle fixture against it, p-well / n-well (%) | +0.9 / +2.0 | +1.3 / +2.3 | +0.2 / +1.2 | calibrate |
 | Injected test charge at 1.62 / 1.98 V, N (fC) | 39.1 / 39.4 | 45.4 / 45.6 | 32.8 / 33.2 | inject |
 | Injected test charge at 1.62 / 1.98 V, P (fC) | 40.1 / 40.3 | 46.5 / 46.7 | 33.7 / 33.9 | inject |
-| Injection MIM, N / P (fF) | 36.0 / 32.8 | 41.9 / 38.3 | 30.6 / 27.8 | inject |
 | Quiescent current, both sensors, bias and injectors (uA) | 4.97 | | | quiescent |
-| Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.11 | 0.16 | 0.17 | keeper |
-| Search asked for 2 us after the supply ramp gives the settled codes | yes | yes | yes | powerup |
-| Mismatch: codes N / P over 16 samples | 0100 to 1001 / 1000 to 1010 | 0011 to 1000 / 1000 to 1011 | 0100 to 1000 / 0110 to 1001 | mismatch |
-| Mismatch: samples that catch 50 fC, N / P | 16 / 16 | 16 / 12 | 16 / 11 | mismatch |
-| Mismatch: latency range, N (ns) | 1.62 to 2.44 | 1.98 to 2.84 | 1.42 to 4.36 | mismatch |
+| Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.16 | 0.26 | 0.24 | keeper |
+| Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | no / yes | yes / yes | powerup |
+| Mismatch: codes N / P over 16 samples | 0100 to 1001 / 1000 to 1011 | 0001 to 1000 / 1001 to 1101 | 0100 to 1001 / 0111 to 1010 | mismatch |
+| Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 15 / 0 | mismatch |
+| Mismatch: latency range of the caught samples, N (ns) | 3.74 to 4.83 | 4.83 | 3.30 to 4.85 | mismatch |
 
-The trim steps at tt and 27 C are 7.4 to 8.4 mV on the N-sensor and mostly 6.3
-to 7.5 mV on the P-sensor, whose steps part to 12.5 and 3.8 mV around 0110
-and 0100 (`make thresholds`, schematic). The trip at a fixed code moves by 7
-to 13 mV from -40 to 105 C. The design notes hold the whole table.
+The drawn cells are listed below, from `signoff run signoff/sense.toml`.
+
+| Cell | Size (um) | Area (um2) | DRC | LVS |
+|---|---|---|---|---|
+| sense_n | 51.8 x 67.1 | 3502 | clean | match |
+| sense_p | 86.9 x 68.1 | 5960 | clean | match |
+
+The extracted sensors search to the same codes as the schematics, but their
+latches decide more slowly, because the drawn wiring adds about as much
+capacitance to node A as its devices have. The drawn N-sensor still catches
+50 fC at tt and ff, late in the 5 ns window, and the drawn P-sensor misses it
+at every corner. The design notes (section 6) record the layout attempts and
+the measurements behind them. The trim steps at tt and 27 C on the schematic
+are 7.4 to 8.4 mV on the N-sensor and mostly 6.3 to 7.5 mV on the P-sensor
+(`make thresholds`), and the static trip per code of the first drawn cut lies
+within 2.5 mV of the schematic's. The trip at a fixed code moves by 7 to
+13 mV from -40 to 105 C. The design notes hold the whole table.
+
+![sense_n](doc/sense_n_layout.png) ![sense_p](doc/sense_p_layout.png)
 
 ## 2 Use
 
@@ -77,16 +102,20 @@ The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views (Verilator library of the trim search, monitored-block fixture checked against its rebuild) and runs the detect bench at the typical corner, printing each of its rows as met or missed |
+| `make` | builds the views (Verilator library of the trim search, monitored-block fixture checked against its rebuild, the drawn sensors) and runs the detect bench at the typical corner, printing each of its rows as met or missed |
 | `make test` | the project's own tests, then `signoff run` whole on `signoff/tbics.toml` and `signoff/sense.toml`, then prints `signoff/pending` |
+| `make layout` | draws both sensors into `build/layout/` (GDS, never committed) |
+| `make layout-png` | redraws the layout pictures in `doc/` from that GDS |
+| `make detect-schematic` | the detect bench with the two sensors as schematics, at `CORNER` (a comma list is allowed), outside CI |
 | `make thresholds` | trip point of each sensor at every code at -40, 27 and 105 C, at one corner (`CORNER=...`), outside CI |
 | `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
 | `make fixture` | rebuilds the committed fixture files from the kit's cell layouts |
 
-`.ci/run` installs what it uses and runs `make test`. On 8 cores it takes
-about 15 minutes. While the P latency row is missed at tt, `make` ends with
-the non-zero status of `signoff sim` after printing the detect rows.
+`.ci/run` installs what it uses, runs `make test` and prints its wall time.
+While rows of the detect bench are missed at tt, `make` ends with the
+non-zero status of `signoff sim` after printing the detect rows, each as met
+or missed.
 
 ## 3 Specification status
 
@@ -96,30 +125,35 @@ Every row that is not met, and every part that is not built yet, stands in
 
 | Row | State |
 |---|---|
-| 50 fC detected with the searched code, typical corner, N and P | met (schematic) |
-| 50 fC detected with the searched code, every corner, N and P | met (schematic) |
-| Non-detect for 1 us of 50 MHz activity, N and P | met (schematic) |
-| Latency at most 2 ns, N | not met at ss (2.31 ns) |
-| Latency at most 2 ns, P | not met (3.11 to 4.63 ns) |
-| Every mismatch sample gets a valid code, N and P | met (schematic) |
-| Every mismatch sample detects 50 fC, N | met (schematic) |
-| Every mismatch sample detects 50 fC, P | not met (9 of 48 samples miss within 5 ns) |
-| Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic) |
-| Quiescent current at most 5 uA | met (4.97 uA, schematic) |
+| 50 fC detected with the searched code, typical corner, N | met (extracted) |
+| 50 fC detected with the searched code, typical corner, P | not met on the extraction (81 fC), met on the schematic |
+| 50 fC detected with the searched code, every corner, N | not met on the extraction at ss (59 fC) |
+| 50 fC detected with the searched code, every corner, P | not met on the extraction (56 to 109 fC) |
+| Non-detect for 1 us of 50 MHz activity, N and P | met (extracted) |
+| Latency at most 2 ns, N | not met (4.69 ns extracted; 2.04 ns at ss on the schematic) |
+| Latency at most 2 ns, P | not met (no flag within 5 ns extracted; 2.90 to 4.12 ns on the schematic) |
+| Every mismatch sample gets a valid code, N and P | met (extracted) |
+| Every mismatch sample detects 50 fC, N | not met (31 of 48 samples, extracted) |
+| Every mismatch sample detects 50 fC, P | not met (no sample, extracted) |
+| Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic injectors beside the drawn sensors) |
+| Quiescent current at most 5 uA | met (4.97 uA, extracted sensors) |
 | Bias and injector reference start-up, injector reference phase margin | met (schematic) |
-| Drawn sensors, DRC, LVS and extracted rows | not built (no layout yet) |
+| Drawn sensors, DRC and LVS | met |
+| Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
+| Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
 | Model agreement within 20 % | not built (no model yet) |
 | Trim search bench, reset test and flow | not built |
-| Stretch: 25 fC detected | not met (25.0 to 50.0 fC), printed only |
+| Stretch: 25 fC detected | not met (45 to 109 fC extracted), printed only |
 
 ## 4 Layout of the repository
 
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit for each block (sensors, bias, injectors and their reference), and the top level tbics.sp |
+| layout/ | the Magic script that draws both sensors, and the script of their pictures |
 | rtl/ | trim_search.sv |
 | cosim/ | wrapper of the trim search for ngspice's d_cosim |
 | benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixtures (lumped and all-transistor) and their generator; extended/ holds the configuration of the runs made outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |
-| doc/ | design review findings and design notes |
+| doc/ | design review findings, design notes and the layout pictures |
