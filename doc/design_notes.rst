@@ -948,7 +948,15 @@ back. A fourth attempt moved the N clamp level toward the latch's trip by
 halving the clamp replica devices (a hand run of the extracted deck at the
 three corners). Node A then idled 16 to 49 mV lower and the latency fell by
 about 0.25 ns at tt and ff, with the same misses, so the change was not
-kept. The
+kept. A fifth attempt lengthened the N clamp's twin of the latch input from
+0.2 to 0.5, 1 and 2 um (hand runs at tt). Node A then idled 57 and 100 mV
+lower at the first two, but the search landed at 0010 and 0001 and 50 fC
+was missed, and at 2 um node A sat at VSS and the latch flagged at power-up.
+The same lengthening of the P clamp's replica stack raised the P node A by
+3 to 21 mV and left the smallest caught charge at 78 to 81 fC. Node A's
+distance from the turnover therefore also carries the release and code-step
+transients of the search, and it cannot be cut without a latch that is
+quieter at its release. The
 regeneration charge of node A, its capacitance times the swing from its idle
 level to the latch's turnover, is about 2 fC on the drawn N-sensor (some
 0.35 V on about 6 fF), against
