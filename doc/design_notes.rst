@@ -956,7 +956,12 @@ The same lengthening of the P clamp's replica stack raised the P node A by
 3 to 21 mV and left the smallest caught charge at 78 to 81 fC. Node A's
 distance from the turnover therefore also carries the release and code-step
 transients of the search, and it cannot be cut without a latch that is
-quieter at its release. The
+quieter at its release. Two more hand runs at the three corners cut the device
+capacitance on node A. A 0.42 um wide N latch input and clamp twin (from
+1 um) left the N latency at 4.58 to 4.74 ns. Shortening the P latch input,
+its clamp follower and their replicas from 0.5 to 0.25 um brought the
+smallest caught P charge to 66 / 88 / 69 fC at tt / ss / ff, still above
+50 fC. Neither was kept. The
 regeneration charge of node A, its capacitance times the swing from its idle
 level to the latch's turnover, is about 2 fC on the drawn N-sensor (some
 0.35 V on about 6 fF), against
