@@ -16,7 +16,7 @@ Power-up bench: search asked for early against a settled search
 .param bisect        = 0
 .param code_n        = 1
 .param code_p        = 1
-.param t_end         = 56u
+.param t_end         = 60u
 
 .csparam t_early = {t_early}
 .csparam t_settled = {t_settled}

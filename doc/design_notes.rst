@@ -339,6 +339,13 @@ are from the schematic unless a note says otherwise.
      - Node A and the reference lines need 100 to 300 ns to recover from a
        flag and a code step, and the reset between codes lasted 80 ns.
      - The reset between codes lasts 16 cycles (320 ns).
+   * - At ss the drawn N-sensor landed at 1110 on a search asked for 2 us
+       after the supply ramp, against 0101 on a settled search (CI run).
+     - The bias started about 15 us after the ramp and VB settled on its
+       capacitor some 15 us later, so the search that began once the
+       20.5 us wait was over judged each code with the sense gate still
+       rising.
+     - The wait after reset lasts 1600 cycles (32 us).
 
 2 Trim steps
 ============

@@ -175,7 +175,7 @@ The findings, their severity, the fix and the covering run are listed below.
    * - V10
      - Both flags rose at the first latch release after power-up, before the bias had settled.
      - serious
-     - The trim search holds both latch resets for 1024 cycles (20.5 us) after reset, and a search or load asked for meanwhile starts after the wait.
+     - The trim search holds both latch resets for 1600 cycles (32 us) after reset, and a search or load asked for meanwhile starts after the wait. The wait was 1024 cycles until the drawn N-sensor at ss was found to land at 1110 on a search that started while VB still settled.
      - ``detect`` bench rows ``powerup_clear_n`` and ``powerup_clear_p``; ``powerup`` bench rows ``powerup_n`` and ``powerup_p`` (TEST 2 us after the supply ramp gives the settled codes); logic testbench power-up cases.
    * - V11
      - The idle fixture's wells were 1.65 to 1.71 times lighter than the all-transistor block's, so every detect figure was optimistic.

@@ -39,11 +39,13 @@ module trim_search (
     // sense gate to a displaced well and leave the sensor blind.
     localparam logic [4:0] LONG_RESET  = 5'd25;
 
-    // The bias takes up to about 10 us to start at ss and -40 C after the
-    // supply ramp, and a latch released earlier flags on its own. Both latch
-    // resets are held for 1024 cycles (20.5 us) after reset, and a search or
-    // a load asked for meanwhile starts once the wait is over.
-    localparam logic [10:0] SETTLE_CYCLES = 11'd1024;
+    // At ss and -40 C the bias starts about 15 us after the supply ramp, and
+    // the sense gate's bias VB settles some 15 us later on its capacitor. A
+    // latch released earlier flags on its own, and a search run earlier
+    // lands too sensitive. Both latch resets are held for 1600 cycles (32 us)
+    // after reset, and a search or a load asked for meanwhile starts once the
+    // wait is over.
+    localparam logic [10:0] SETTLE_CYCLES = 11'd1600;
 
     typedef enum logic [1:0] {
         IDLE,

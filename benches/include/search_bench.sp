@@ -6,7 +6,7 @@
 
 * logic reset release, and the end of the search's power-up hold with margin
 .param t_rstn  = 2u
-.param t_armed = {t_rstn + 1100*20n}
+.param t_armed = {t_rstn + 1700*20n}
 
 * ----------------------------------------------------------------------------
 * Supplies

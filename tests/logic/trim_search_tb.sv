@@ -54,7 +54,7 @@ module trim_search_tb;
     localparam int  STEP_RESET = 16;
     localparam int  CODE_SPAN  = 48;
     localparam int  SYNC_START = 3;
-    localparam int  SETTLE     = 1024;
+    localparam int  SETTLE     = 1600;
     localparam int  TIMEOUT    = 3000;
 
     logic       clk = 1'b0;

@@ -64,7 +64,7 @@ only on the extraction, in the same CI run.
 | Injected test charge at 1.62 / 1.98 V, P (fC) | 40.1 / 40.3 | 46.5 / 46.7 | 33.7 / 33.9 | inject |
 | Quiescent current, both sensors, bias and injectors (uA) | 4.97 | | | quiescent |
 | Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.16 | 0.26 | 0.24 | keeper |
-| Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | no / yes | yes / yes | powerup |
+| Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | yes / yes | yes / yes | powerup |
 | Mismatch: codes N / P over 16 samples | 0100 to 1001 / 1000 to 1011 | 0001 to 1000 / 1001 to 1101 | 0100 to 1001 / 0111 to 1010 | mismatch |
 | Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 15 / 0 | mismatch |
 | Mismatch: latency range of the caught samples, N (ns) | 3.74 to 4.83 | 4.83 | 3.30 to 4.85 | mismatch |
