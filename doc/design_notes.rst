@@ -136,6 +136,13 @@ are from the schematic unless a note says otherwise.
      - The deck includes every block that is not a cell of that
        configuration by hand, and the new reference block was missing.
      - ``benches/block.sp`` includes ``spice/inject_ref.sp`` as well.
+   * - Once the reset between codes lasted 320 ns, two ss mismatch samples
+       gave no valid code, and the power-up bench read the settled search
+       before it could end (``signoff run signoff/tbics.toml``).
+     - The benches stopped the search's clock at 55 us and the power-up
+       bench ended at 56 us, while the longest search now ends 15 us after
+       TEST at 42 us.
+     - The clock stops at 58 us and the power-up bench runs to 60 us.
 
 1.3 Bias and injectors
 ----------------------

@@ -245,8 +245,8 @@ The findings, their severity, the fix and the covering run are listed below.
    * - T8
      - The P reference gate settles in 60 to 110 ns, against 80 ns of reset at each code of the search.
      - minor
-     - Hold the latch resets for 20 cycles after each code change. Not made yet.
-     - Listed in ``signoff/pending`` (topology-findings).
+     - The latch resets are held for 16 cycles (320 ns) at each code of the search.
+     - ``detect`` bench on the extracted sensors: the searched codes equal the schematic's at tt and ss.
    * - T9
      - The N restore switch leaves about 1.4 mV on the sense gate during the 640 ns watch.
      - minor

@@ -83,8 +83,9 @@ capacitance to node A as its devices have. The drawn N-sensor still catches
 at every corner. The design notes (section 6) record the layout attempts and
 the measurements behind them. The trim steps at tt and 27 C on the schematic
 are 7.4 to 8.4 mV on the N-sensor and mostly 6.3 to 7.5 mV on the P-sensor
-(`make thresholds`), and the static trip per code of the first drawn cut lies
-within 2.5 mV of the schematic's. The trip at a fixed code moves by 7 to
+(`make thresholds`), and the static trip per code of the first drawn cut (`signoff sim
+signoff/tbics.toml thresholds` on the extraction, tt) lies within 2.5 mV of
+the schematic's. The trip at a fixed code moves by 7 to
 13 mV from -40 to 105 C. The design notes hold the whole table.
 
 ![sense_n](doc/sense_n_layout.png) ![sense_p](doc/sense_p_layout.png)
@@ -93,10 +94,12 @@ within 2.5 mV of the schematic's. The trip at a fixed code moves by 7 to
 
 The project needs these tools on PATH: ngspice, Magic, Verilator, Icarus
 Verilog, Yosys, tclsh, make and `signoff`, with the SKY130 kit under
-`PDK_ROOT`. `signoff` is the project's sign-off tool and is needed to run
+`PDK_ROOT`. `make layout-png` also needs ImageMagick's `convert`, which CI
+does not use. `signoff` is the project's sign-off tool and is needed to run
 the benches against the specification. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
-item is on the pending list, `signoff/pending`.
+item is on the pending list, `signoff/pending`. Both configurations end
+`SIGNOFF OPEN` in the CI run today.
 
 The make targets are listed below.
 
