@@ -988,3 +988,58 @@ with their extracted figures.
 The pair takes 9462 um2 (N 3502 um2, P 5960 um2) against the goal of
 1200 um2. Its poly resistors and MIM capacitors alone cover about 1400 um2,
 so the goal needs a circuit with less passive area as well.
+
+6.5 Latch topologies tried on the schematic
+-------------------------------------------
+
+Two N latches that set node A's idle level without a replica were drawn up
+and run on the schematic with ``make detect-schematic`` at tt, in a scratch
+copy of the project with only ``spice/sense_n.sp`` changed. The present
+latch gives 1.67 ns and 25.0 fC there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - N latch at tt (schematic)
+     - Searched code
+     - Latency (ns)
+     - Smallest caught charge (fC)
+   * - Present latch, clamp follower on a replica level
+     - 0110
+     - 1.67
+     - 25.0
+   * - Follower driven from the latch input's drain, detector twin of the input against twice its sink
+     - 0110
+     - 1.89
+     - 26.6
+   * - Common-gate conveyor from A into a mirrored node B, detector current from BIAS
+     - 0110
+     - 2.91
+     - 37.5
+
+In the first, the follower that sinks the reference surplus takes its gate
+from the drain of the latch input, so node A settles where the input carries
+its sink current, and a twin of the input against twice that sink flags. In
+the second, the reference is split so that the sense current exceeds it at
+idle, a common-gate device passes the excess into a PMOS diode B, and B's
+mirror is compared with a current from BIAS. Neither was faster, and neither
+was kept. A DC sweep of single devices with the sign-off start-up file (a
+hand deck at tt, 27 C) explains why. The kit's PMOS devices change their
+current by e only every 57 to 72 mV of gate voltage below 2.4 uA, and the
+NMOS ones every 41 to 46 mV. A PMOS latch input idling at tens of nA must
+therefore swing about 60 mV times ln(1 uA / I_idle), some 250 mV, before it
+drives a femtofarad node at microamps. The second topology also put the
+channel capacitance of the long X sink, in triode at idle, on the detecting
+node.
+
+The P-sensor is limited before its latch. With the kit's 58 mV per e-fold of
+the PMOS sense device, a 30 mV gate step at tt raises its current by 1.68
+times, while the searched code sets the reference about 1.4 times above the
+idle sense current. At 0.57 uA idle, 50 fC leaves about 0.15 uA to slew node
+A, whose slew of about 0.12 V/ns at tt puts some 1.25 fF on it on the
+schematic and 4.2 fF as drawn. Meeting 2 ns on the
+drawn P-sensor needs that excess current raised two to three times, by a
+larger sense current inside the 5 uA (which the clamp tail and the replica
+branches now use) and a threshold nearer one trim step, together with a
+compact node A. The rows stay in ``signoff/pending`` with these records.
