@@ -1,0 +1,364 @@
+===============
+TBICS datasheet
+===============
+
+1 Description
+=============
+
+TBICS is a pair of trimmed bulk built-in current sensors for SKY130 at
+1.62 to 1.98 V and -40 to 105 C. It watches a block of 256 sky130_fd_sc_hd
+cells. The N-sensor holds the block's p-well, which sits in a deep n-well,
+and the P-sensor holds the block's n-well. A particle strike moves its well
+by about Q/C_well. The well couples through a 200 fF MIM capacitor to the
+gate of a sense device in weak inversion, whose current then grows
+exponentially with the well step. A latch compares that current with a
+reference that a 4-bit trim array sets, and raises DET_N or DET_P until its
+reset. Code 1111 is the most sensitive and code 0000 is never applied.
+
+A trim search in SystemVerilog, started from a tester's TEST pin, steps each
+sensor from 1111 toward 0001, keeps the first code that holds the non-detect
+state with the logic idle, and reports one code less sensitive. A shared
+beta-multiplier reference with start-up biases both sensors, and a switched
+MIM injector in each well lets a tester check the trimmed sensor.
+
+Every figure below names the run that made it and the netlist it was made
+on. "Extracted" means the drawn sensors extracted by Magic with their wiring
+capacitance, beside the schematic bias, injectors and logic. "Schematic"
+means all blocks as hand-written subcircuits. The monitored block is the
+lumped fixture calibrated against all 256 cells at transistor level. The
+real-number model is not characterised yet, so no figure comes from it.
+
+2 Pins
+======
+
+The IP top level has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Dir
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - WELL_N
+     - analog
+     - monitored p-well (VNB of the block)
+   * - WELL_P
+     - analog
+     - monitored n-well and deep n-well (VPB of the block)
+   * - TRIM_N[3:0], TRIM_P[3:0]
+     - in
+     - trim codes, 1111 most sensitive
+   * - RST_N, RST_P
+     - in
+     - latch reset, active high, also restores the sense gate
+   * - DET_N, DET_P
+     - out
+     - detect flags, active high, held until reset
+   * - INJ_N, INJ_P
+     - in
+     - test injection, one charge on each rising edge
+
+The trim search has the ports listed below. It runs from the 50 MHz system
+clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Dir
+     - Description
+   * - clk, rst_n
+     - in
+     - system clock, asynchronous reset
+   * - test
+     - in
+     - a search starts on its rising edge
+   * - clear
+     - in
+     - re-arms both latches after a detection
+   * - load, code_n_in[3:0], code_p_in[3:0]
+     - in
+     - loads stored codes
+   * - det_n, det_p
+     - in
+     - sensor flags, asynchronous, through two-flop synchronisers
+   * - trim_n[3:0], trim_p[3:0]
+     - out
+     - applied codes, 0001 after reset
+   * - rst_latch_n, rst_latch_p
+     - out
+     - latch resets
+   * - busy, done, defective_n, defective_p
+     - out
+     - status
+
+3 Trim search
+=============
+
+After rst_n rises, both latch resets are held for 1600 cycles (32 us), so
+that the bias and the sense gate levels have settled at every corner before
+a latch is released. A search or a load asked for during that wait starts
+when it ends. A search resets both latches for 16 cycles (320 ns) at each
+code and then watches them for 32 cycles through the synchronisers. A
+sensor whose latch stays clear keeps that code and stops stepping, and its
+reported code is one step less sensitive. A sensor still set at 0001, or
+holding only at 0001, is reported defective with code 0001. A sweep takes at
+most 15 x 48 cycles (14.4 us). Clear, load and the end of a search hold
+both latch resets for 25 cycles (500 ns), five time constants of the slowest
+well tie. A search once started runs to its end whatever TEST does, and a
+clear during a search is ignored.
+
+4 Electrical characteristics
+============================
+
+The detect bench searches from a supply ramp, waits 60 us and strikes each
+well with a double-exponential current of 5 ps rise and 150 ps fall. The
+table gives its figures from the CI run of ``signoff run
+signoff/tbics.toml`` (extracted) and from ``make detect-schematic``
+(schematic). "None" means no flag within the bench's 5 ns window. The model
+column is empty until the model is characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure, N / P
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+   * - Searched code
+     - 0110 / 1001
+     - 0110 / 1001
+     - 0101 / 1010
+     - 0101 / 1010
+     - 0110 / 1000
+     - 0110 / 1001
+   * - 50 fC caught
+     - yes / yes
+     - yes / no
+     - yes / yes
+     - no / no
+     - yes / yes
+     - yes / no
+   * - Latency from the strike current peak (ns)
+     - 1.67 / 3.26
+     - 4.69 / none
+     - 2.04 / 4.12
+     - none / none
+     - 1.44 / 2.90
+     - 4.69 / none
+   * - Smallest caught charge (fC)
+     - 25.0 / 39.1
+     - 46.9 / 81.3
+     - 26.6 / 42.2
+     - 59.4 / 109.4
+     - 28.1 / 37.5
+     - 45.3 / 56.3
+   * - Well step (mV/fC)
+     - 0.88 / 0.63
+     - 0.86 / 0.61
+     - 0.78 / 0.57
+     - 0.77 / 0.56
+     - 1.00 / 0.70
+     - 0.98 / 0.69
+   * - Sense gate step (mV/fC)
+     - 0.81 / 0.58
+     - 0.74 / 0.55
+     - 0.74 / 0.53
+     - 0.67 / 0.51
+     - 0.92 / 0.64
+     - 0.82 / 0.61
+
+The corners are tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with high
+resistance and capacitance, and ff at 1.98 V and 105 C with low resistance
+and capacitance. The other benches of the same CI run give the figures
+below, on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - No false flag in 1 us of 50 MHz LFSR activity, N / P
+     - yes / yes
+     - yes / yes
+     - yes / yes
+     - hold
+   * - Node A's largest move toward its trip in that time, N / P (mV)
+     - 13.6 / 11.0
+     - 12.9 / 11.1
+     - 11.4 / 12.9
+     - hold
+   * - Effective p-well / n-well capacitance (pF)
+     - 1.08 / 1.50
+     - 1.21 / 1.64
+     - 0.95 / 1.34
+     - calibrate
+   * - Injected test charge at 1.62 / 1.98 V, N (fC)
+     - 39.1 / 39.4
+     - 45.4 / 45.6
+     - 32.8 / 33.2
+     - inject
+   * - Injected test charge at 1.62 / 1.98 V, P (fC)
+     - 40.1 / 40.3
+     - 46.5 / 46.7
+     - 33.7 / 33.9
+     - inject
+   * - Quiescent current, test mode off (uA)
+     - 4.97
+     -
+     -
+     - quiescent
+
+The injected charge comes from the schematic injectors.
+
+5 Trim step
+===========
+
+The trip point of each sensor at every code was taken with ``make
+thresholds`` on the schematic before the sensors were drawn. The table gives
+the step between adjacent codes in the landing window. The extracted trip of
+the first drawn cut lies within 2.5 mV of the schematic's at every code (tt,
+27 C). The design notes (section 2) hold the trip at every code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Step, N / P (mV)
+     - tt, 27 C
+     - ss, -40 C
+     - ff, 105 C
+   * - Schematic
+     - 7.4 to 8.4 / 6.3 to 7.5
+     - 5.8 to 6.6 / 4.6 to 5.4
+     - 7.8 to 14.9 / 8.3 to 12.5
+
+The P array's binary weights part at two codes, 12.5 mV from 0111 to 0110
+and 3.8 mV from 0101 to 0100 at tt. The trip at a fixed code moves by 7 to
+13 mV from -40 to 105 C on the schematic, and by 13.6 mV (N at 0110) and
+12.8 mV (P at 1001) on the first drawn cut, because the step follows the
+bias block's PTAT current.
+
+6 Mismatch
+==========
+
+The mismatch bench draws 16 samples with fixed seeds at each corner, runs
+the search on each and strikes each well with 50 fC. The table gives its
+figures from the CI run, on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, N / P
+     - tt
+     - ss
+     - ff
+   * - Range of searched codes
+     - 0100 to 1001 / 1000 to 1011
+     - 0001 to 1000 / 1001 to 1101
+     - 0100 to 1001 / 0111 to 1010
+   * - Samples with a valid code
+     - 16 / 16
+     - 16 / 16
+     - 16 / 16
+   * - Samples that catch 50 fC within 5 ns
+     - 15 / 0
+     - 1 / 0
+     - 15 / 0
+
+7 Corner crossings
+==================
+
+Each block's shortest bench ran once, outside CI, at nine crossings of
+process, supply and temperature (``make crossings``), on the schematic of
+the cut before the layout. The bias started at every crossing and the
+injected charge stayed within 32.8 to 46.9 fC. The P-sensor missed 50 fC
+within 5 ns at ss, 1.62 V and 105 C, and the N latency reached 4.3 to 4.9 ns
+at ss and fs at 105 C. The design notes (section 4) hold the table. The
+crossings have not been rerun on the drawn sensors.
+
+8 Trim search implementation
+============================
+
+The trim search is synthesised and routed by the kit's stock OpenROAD flow
+for sky130hd (``make flow``) at a 20 ns clock, timed at the slow and fast
+corners with a 5 % derate. Its figures are in the README once the flow
+bench has run.
+
+9 Area
+======
+
+The drawn cells are listed below, from ``signoff run signoff/sense.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC, LVS
+   * - sense_n
+     - 51.8 x 67.1
+     - 3502
+     - clean, match
+   * - sense_p
+     - 86.9 x 68.1
+     - 5960
+     - clean, match
+
+The pair takes 9462 um2 against the goal of 1200 um2. Its poly resistors and
+MIM capacitors alone cover about 1400 um2.
+
+.. image:: sense_n_layout.png
+.. image:: sense_p_layout.png
+
+10 Known limits
+===============
+
+The rows of the specification that are not met stand below with their best
+figure, from the CI run on the extraction unless stated. Each also stands
+in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Row
+     - Best figure and reason
+   * - 50 fC detected, P, typical corner
+     - smallest caught charge 81 fC (39 fC on the schematic), because the P
+       latch decides too slowly on its drawn node A
+   * - 50 fC detected, every corner
+     - N misses at ss (59 fC), P at every corner (56 to 109 fC)
+   * - Latency at most 2 ns
+     - N 4.69 ns at tt and ff and none within 5 ns at ss, P none within
+       5 ns (schematic 1.44 to 2.04 ns for N and 2.90 to 4.12 ns for P)
+   * - Every mismatch sample detects 50 fC
+     - N 31 of 48 samples, P none
+   * - Model agreement within 20 %
+     - the model is not characterised yet
+   * - Trip drift at a fixed code (own budget of 4 mV)
+     - 7 to 13 mV from -40 to 105 C
+   * - Pair area (own goal of 1200 um2)
+     - 9462 um2
+
+The design notes (section 6) record the attempts on the drawn sensors and
+the analysis of the P-sensor's excess current. The aligned-switching
+tolerance of architecture section 3 is not characterised yet, and the
+datasheet's curves (trip against code, a detection waveform, the smallest
+caught charge at each corner) are not drawn yet.

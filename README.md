@@ -37,6 +37,9 @@ estimates). The monitored block is the lumped fixture calibrated against the
 block with all 256 cells at transistor level. The rows that are not met are
 listed in section 3 and in `signoff/pending`.
 
+The datasheet, `doc/datasheet.rst`, gathers these figures with the pins,
+the trim search's sequence and the known limits.
+
 The detect bench gives these figures on both netlists.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
@@ -159,4 +162,4 @@ Every row that is not met, and every part that is not built yet, stands in
 | benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixtures (lumped and all-transistor) and their generator; extended/ holds the configuration of the runs made outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |
-| doc/ | design review findings, design notes and the layout pictures |
+| doc/ | datasheet, design review findings, design notes and the layout pictures |
