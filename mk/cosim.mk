@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cosim.mk  Trim search library, logic test and synthesis check
+# cosim.mk  Trim search library, logic benches and synthesis check
 # ---------------------------------------------------------------------------
 
 BUILD ?= build
@@ -14,7 +14,7 @@ LOGIC_DIR    := $(BUILD)/logic
 require_tool = @command -v $(1) >/dev/null 2>&1 || \
 	{ echo "$@: $(1) is not installed or not on PATH" >&2; exit 1; }
 
-.PHONY: cosim logic-test synth-check
+.PHONY: cosim logic-test logic-bench reset-test synth-check
 
 # ---------------------------------------------------------------------------
 # Verilator library for d_cosim
@@ -50,6 +50,23 @@ logic-test:
 		status=$$?; cat trim_search_tb.log; \
 		grep -q '^[0-9]* passed, 0 failed$$' trim_search_tb.log && test $$status -eq 0 || \
 		{ echo "logic-test: trim_search testbench failed" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Logic bench around the model, and reset test
+# ---------------------------------------------------------------------------
+
+# The runner fails only when a run cannot be made, so the figures are judged here.
+logic-bench:
+	$(call require_tool,tclsh)
+	tclsh tests/logic/run_logic.tcl bench $(LOGIC_DIR)
+	@grep -q '^failures = 0$$' $(LOGIC_DIR)/logic_bench.log || \
+		{ echo "logic-bench: cases failed, see $(LOGIC_DIR)/logic_bench.log" >&2; exit 1; }
+
+reset-test:
+	$(call require_tool,tclsh)
+	tclsh tests/logic/run_logic.tcl reset $(LOGIC_DIR)
+	@grep -q '^unknown_outputs = 0$$' $(LOGIC_DIR)/reset_test.log || \
+		{ echo "reset-test: outputs unknown after reset, see $(LOGIC_DIR)/reset_test.log" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Generic synthesis
