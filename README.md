@@ -116,6 +116,8 @@ The make targets are listed below.
 | `make thresholds` | trip point of each sensor at every code at -40, 27 and 105 C, at one corner (`CORNER=...`), outside CI |
 | `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
+| `make logic-bench` | the self-checking bench of the trim search around the real-number model (`model/tbics.sv`), in Icarus |
+| `make reset-test` | the trim search's outputs checked for unknown values after reset, in Icarus |
 | `make fixture` | rebuilds the committed fixture files from the kit's cell layouts |
 
 `.ci/run` installs what it uses, runs `make test` and prints its wall time.
@@ -147,8 +149,10 @@ Every row that is not met, and every part that is not built yet, stands in
 | Drawn sensors, DRC and LVS | met |
 | Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
 | Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
-| Model agreement within 20 % | not built (no model yet) |
-| Trim search bench, reset test and flow | not built |
+| Model agreement within 20 % | not built (the model exists with design-target figures, its characterisation bench does not) |
+| Trim search bench around the model | met (41 cases, 0 failures) |
+| Reset test | met (0 unknown outputs) |
+| Trim search through the stock flow | not built |
 | Stretch: 25 fC detected | not met (45 to 109 fC extracted), printed only |
 
 ## 4 Layout of the repository
@@ -158,6 +162,7 @@ Every row that is not met, and every part that is not built yet, stands in
 | spice/ | one hand-written subcircuit for each block (sensors, bias, injectors and their reference), and the top level tbics.sp |
 | layout/ | the Magic script that draws both sensors, and the script of their pictures |
 | rtl/ | trim_search.sv |
+| model/ | real-number SystemVerilog model of the sensor pair |
 | cosim/ | wrapper of the trim search for ngspice's d_cosim |
 | benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixtures (lumped and all-transistor) and their generator; extended/ holds the configuration of the runs made outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
