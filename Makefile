@@ -126,3 +126,23 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+FLOW_ODB := build/flow/results/sky130hd/trim_search/base/6_final.odb
+
+.PHONY: flow flow-png
+
+# Stock OpenROAD flow of the trim search, routed and timed at slow and fast
+flow:
+	tclsh flow/trim_search.tcl
+
+$(FLOW_ODB):
+	tclsh flow/trim_search.tcl
+
+# Picture of the routed layout for the documents (committed in doc/)
+flow-png: $(FLOW_ODB)
+	QT_QPA_PLATFORM=offscreen openroad -no_init -threads 2 -exit flow/plot.tcl > build/flow/plot.log 2>&1 \
+		|| { tail -20 build/flow/plot.log; exit 1; }

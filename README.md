@@ -93,8 +93,9 @@ the schematic's. The trip at a fixed code moves by 7 to
 ## 2 Use
 
 The project needs these tools on PATH: ngspice, Magic, Verilator, Icarus
-Verilog, Yosys, tclsh, make and `signoff`, with the SKY130 kit under
-`PDK_ROOT`. `make layout-png` also needs ImageMagick's `convert`, which CI
+Verilog, Yosys, OpenROAD, KLayout, tclsh, make and `signoff`, with the SKY130
+kit under `PDK_ROOT` and OpenROAD-flow-scripts' `flow` folder under
+`FLOW_HOME`. `make layout-png` also needs ImageMagick's `convert`, which CI
 does not use. `signoff` is the project's sign-off tool and is needed to run
 the benches against the specification. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
@@ -114,6 +115,8 @@ The make targets are listed below.
 | `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
 | `make fixture` | rebuilds the committed fixture files from the kit's cell layouts |
+| `make flow` | runs the trim search through the stock OpenROAD flow into `build/flow/` (`flow/trim_search.tcl`, about 2 minutes) and prints its routing violations and its worst setup and hold slacks at the slow and fast corners; CI runs it as the `flow` bench |
+| `make flow-png` | redraws `doc/trim_search_layout.png` from that routed layout with OpenROAD's own image output |
 
 `.ci/run` installs what it uses, runs `make test` and prints its wall time.
 While rows of the detect bench are missed at tt, `make` ends with the
@@ -145,7 +148,8 @@ Every row that is not met, and every part that is not built yet, stands in
 | Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
 | Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
 | Model agreement within 20 % | not built (no model yet) |
-| Trim search bench, reset test and flow | not built |
+| Trim search through the stock flow: no routing violation, no negative slack at slow and fast with a 5 % derate | met (0 violations; setup 1.28 / 1.82 ns, hold 0.10 / 0.10 ns at slow / fast) |
+| Trim search bench and reset test | not built |
 | Stretch: 25 fC detected | not met (45 to 109 fC extracted), printed only |
 
 ## 4 Layout of the repository
@@ -155,6 +159,7 @@ Every row that is not met, and every part that is not built yet, stands in
 | spice/ | one hand-written subcircuit for each block (sensors, bias, injectors and their reference), and the top level tbics.sp |
 | layout/ | the Magic script that draws both sensors, and the script of their pictures |
 | rtl/ | trim_search.sv |
+| flow/ | the trim search's configuration and constraints for the stock OpenROAD flow, the script that runs it, and the script of its picture |
 | cosim/ | wrapper of the trim search for ngspice's d_cosim |
 | benches/ | ngspice decks; include/ holds the search harness, the monitored-block fixtures (lumped and all-transistor) and their generator; extended/ holds the configuration of the runs made outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
