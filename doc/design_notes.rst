@@ -1043,3 +1043,58 @@ drawn P-sensor needs that excess current raised two to three times, by a
 larger sense current inside the 5 uA (which the clamp tail and the replica
 branches now use) and a threshold nearer one trim step, together with a
 compact node A. The rows stay in ``signoff/pending`` with these records.
+
+6.6 Reference gate coupled to the well
+--------------------------------------
+
+The reference device of each latch (the PMOS mirror output of the N-sensor,
+the NMOS pull-down of the P-sensor) can take its gate from a second MIM
+capacitor on the monitored well, restored to the reference level by a
+switch during reset. A strike then lowers the reference current while it
+raises the sense current, so the current that slews node A grows without
+any more quiescent current. Hand runs with a fixed code and the sign-off
+start-up file, on the schematic at tt with 2 fF added to node A for its
+wiring, gave the latencies below at the code one step less sensitive than
+the first that holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Change at tt, 2 fF on node A (hand runs)
+     - N latency (ns)
+     - P latency (ns)
+   * - Present latches
+     - 2.35
+     - 3.92
+   * - Reference gate coupled to the well
+     - 1.95
+     - 2.58
+   * - P: coupled reference and the self-biased latch of section 6.5
+     -
+     - 2.33
+   * - P: as above with twice the sense and reference current
+     -
+     - 1.92
+   * - Sense device's body on the monitored well instead of a rail
+     - 1.38 (no added capacitance)
+     - 2.52 (no added capacitance)
+
+The body connection was dropped, because a DC sweep of one device shows the
+kit's body effect at these currents to be weak. A 33 mV step of the n-well
+under the P sense device raises its current by 16 %, against 66 % for a
+30 mV gate step, and a 45 mV step of the p-well under the N sense device by
+24 %. At ss and -40 C the P-sensor stayed at 2.8 to 3.0 ns with 1 fF added,
+whatever the latch, because the bias block's PTAT current leaves the P sense
+device 0.66 uA there against 1.11 uA at tt.
+
+Two of these were then run through the whole detect bench on the schematic
+(``make detect-schematic`` at the three corners, in a scratch copy of the
+project), with the reference gate left floating between resets. At ff they
+gave N 1.23 ns and P 1.74 ns (coupled reference), and P 1.33 ns with the
+self-biased P latch added, with smallest caught charges of 22 to 27 fC. At
+tt the searches landed at 1110 and at ss one run did not converge, because
+the floating reference gate drifts over the 60 us between the search and the
+strike. A coupled reference needs a keeper like the sense gate's before it
+can be judged, and the P-sensor needs a flatter sense current as well. The
+rows stay in ``signoff/pending``.
