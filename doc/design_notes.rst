@@ -1084,9 +1084,10 @@ The body connection was dropped, because a DC sweep of one device shows the
 kit's body effect at these currents to be weak. A 33 mV step of the n-well
 under the P sense device raises its current by 16 %, against 66 % for a
 30 mV gate step, and a 45 mV step of the p-well under the N sense device by
-24 %. At ss and -40 C the P-sensor stayed at 2.8 to 3.0 ns with 1 fF added,
-whatever the latch, because the bias block's PTAT current leaves the P sense
-device 0.66 uA there against 1.11 uA at tt.
+24 %. At ss and -40 C the P-sensor with the coupled reference and the
+self-biased latch stayed at 2.9 to 3.0 ns with 1 fF added, and at 2.5 ns
+with twice the current, because the bias block's PTAT current leaves the P
+sense device 0.66 uA there against 1.11 uA at tt.
 
 Two of these were then run through the whole detect bench on the schematic
 (``make detect-schematic`` at the three corners, in a scratch copy of the
