@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings window-hold test script-test \
+.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings window-hold datasheet-plots test script-test \
         signoff pending clean
 
 all: views detect
@@ -105,6 +105,14 @@ crossings: views
 window-hold: views
 	signoff sim benches/extended/extended.toml hold_window --corner tt_1v80_27c \
 		--samples 16 -j 4 --out $(BUILD)/window_hold
+
+# Curves of the datasheet (committed in doc/), from their own runs, outside CI
+PLOT_CORNERS := tt_1v80_27c,ss_1v62_m40c,ff_1v98_105c
+datasheet-plots: views
+	signoff sim benches/extended/extended.toml detect thresholds --corner $(PLOT_CORNERS) \
+		-j 4 --out $(BUILD)/plots
+	signoff sim benches/extended/extended.toml waveform --corner tt_1v80_27c --out $(BUILD)/plots_wave
+	tclsh benches/extended/datasheet_plots.tcl $(BUILD)/plots $(BUILD)/plots_wave doc
 
 # ---------------------------------------------------------------------------
 # Checks

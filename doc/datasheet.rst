@@ -294,10 +294,38 @@ crossings have not been rerun on the drawn sensors.
 8 Trim search implementation
 ============================
 
-The trim search is synthesised and routed by the kit's stock OpenROAD flow
-for sky130hd (``make flow``) at a 20 ns clock, timed at the slow and fast
-corners with a 5 % derate. Its figures are in the README once the flow
-bench has run.
+The trim search is synthesised, placed and routed by the kit's stock
+OpenROAD flow for sky130hd (``make flow``, the flow bench of
+``signoff/tbics.toml``) at a 20 ns clock. It is timed at the slow corner
+(ss, 1.60 V, -40 C) and the fast corner (ff, 1.95 V, 100 C), the kit's
+nearest Liberty to the sensor corners, one corner at a time, with a 5 %
+derate. The asynchronous inputs test, det_n and det_p enter two-flop
+synchronisers and are bounded at 2 ns instead. The table gives the figures
+of the flow bench run by ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 1.283
+     - 1.815
+   * - Worst hold slack (ns)
+     - 0.097
+     - 0.100
+   * - Routing violations
+     - 0
+     -
+
+The worst setup path is the 2 ns bound on the asynchronous inputs, and the
+register paths keep at least 9.6 ns. The logic is also checked by a
+self-checking testbench around the real-number model (41 cases, no failure)
+and by a reset test in Icarus that finds no unknown output.
+
+.. image:: trim_search_layout.png
 
 9 Area
 ======
