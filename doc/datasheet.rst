@@ -224,14 +224,26 @@ below, on the extraction.
 
 The injected charge comes from the schematic injectors.
 
+The smallest caught charge at each corner and the waveforms of a 50 fC
+strike at tt come from ``make datasheet-plots`` on the extraction, with the
+searched codes (N 0110, P 1001 at tt). The P-sensor's node A is still
+rising 6 ns after the strike.
+
+.. image:: qmin_corners.png
+.. image:: strike_n_levels.png
+.. image:: strike_n_latch.png
+.. image:: strike_p_levels.png
+.. image:: strike_p_latch.png
+
 5 Trim step
 ===========
 
-The trip point of each sensor at every code was taken with ``make
-thresholds`` on the schematic before the sensors were drawn. The table gives
-the step between adjacent codes in the landing window. The extracted trip of
-the first drawn cut lies within 2.5 mV of the schematic's at every code (tt,
-27 C). The design notes (section 2) hold the trip at every code.
+The trip point of each sensor at every code was taken by the thresholds
+bench, on the schematic before the sensors were drawn (``make thresholds``)
+and on the extraction of the drawn sensors (``make datasheet-plots``), each
+at the corner's own temperature. The table gives the step between adjacent
+codes from 0100 to 1101. The design notes (section 2) hold the schematic's
+trip at every code, and the curves below the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +257,13 @@ the first drawn cut lies within 2.5 mV of the schematic's at every code (tt,
      - 7.4 to 8.4 / 6.3 to 7.5
      - 5.8 to 6.6 / 4.6 to 5.4
      - 7.8 to 14.9 / 8.3 to 12.5
+   * - Extracted
+     - 7.6 to 8.6 / 4.9 to 13.1
+     - 5.7 to 6.1 / 2.1 to 13.0
+     - 8.3 to 16.0 / 8.0 to 14.4
+
+.. image:: trip_code_n.png
+.. image:: trip_code_p.png
 
 The P array's binary weights part at two codes, 12.5 mV from 0111 to 0110
 and 3.8 mV from 0101 to 0100 at tt. The trip at a fixed code moves by 7 to
@@ -387,6 +406,4 @@ in ``signoff/pending`` with its reason.
 
 The design notes (section 6) record the attempts on the drawn sensors and
 the analysis of the P-sensor's excess current. The aligned-switching
-tolerance of architecture section 3 is not characterised yet, and the
-datasheet's curves (trip against code, a detection waveform, the smallest
-caught charge at each corner) are not drawn yet.
+tolerance of architecture section 3 is not characterised yet.

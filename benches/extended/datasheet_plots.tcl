@@ -43,8 +43,8 @@ proc figure {values name path} {
 set width  560
 set height 340
 set left   70
-set right  150
-set top    40
+set right  175
+set top    48
 set bottom 50
 
 proc scale_x {x range} {
@@ -103,9 +103,9 @@ proc draw {path title xlabel ylabel xrange yrange series} {
         append mvg "text [expr {$x0 - 45}],[expr {$y + 4}] '[label $value]'\n"
     }
     append mvg "stroke black\nfill none\nrectangle $x0,$y1 $x1,$y0\n"
-    append mvg "stroke none\nfill black\nfont-size 13\ntext $x0,[expr {$y1 - 14}] '$title'\n"
+    append mvg "stroke none\nfill black\nfont-size 13\ntext $x0,18 '$title'\n"
     append mvg "font-size 11\ntext [expr {($x0 + $x1) / 2 - 30}],[expr {$height - 12}] '$xlabel'\n"
-    append mvg "text 6,[expr {$y1 - 2}] '$ylabel'\n"
+    append mvg "text 6,[expr {$y1 - 10}] '$ylabel'\n"
 
     # curves and legend
     set row 0

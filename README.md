@@ -119,6 +119,7 @@ The make targets are listed below.
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
 | `make logic-bench` | the self-checking bench of the trim search around the real-number model (`model/tbics.sv`), in Icarus |
 | `make reset-test` | the trim search's outputs checked for unknown values after reset, in Icarus |
+| `make datasheet-plots` | reruns the detect and thresholds benches at three corners and the waveform bench at tt, and draws the datasheet's curves into `doc/` (needs ImageMagick's `convert`), outside CI |
 | `make fixture` | rebuilds the committed fixture files from the kit's cell layouts |
 | `make flow` | runs the trim search through the stock OpenROAD flow into `build/flow/` (`flow/trim_search.tcl`, about 2 minutes) and prints its routing violations and its worst setup and hold slacks at the slow and fast corners; CI runs it as the `flow` bench |
 | `make flow-png` | redraws `doc/trim_search_layout.png` from that routed layout with OpenROAD's own image output |
