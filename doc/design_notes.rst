@@ -1099,3 +1099,19 @@ the floating reference gate drifts over the 60 us between the search and the
 strike. A coupled reference needs a keeper like the sense gate's before it
 can be judged, and the P-sensor needs a flatter sense current as well. The
 rows stay in ``signoff/pending``.
+
+A keeper was then added to each coupled reference gate, a long device (l =
+4 um) from the gate to the reference level, biased like the sense gate's
+keeper through a diode and a starved source (l = 20 um), with the P-sensor
+run once with its present latch and once with the self-biased latch. The
+same ``make detect-schematic`` at the three corners (schematic, scratch copy
+of the project) gave at ff N 1.24 ns and P 1.54 ns (1.30 ns with the
+self-biased latch), smallest caught charges N 25 fC and P 20 and 16 fC, codes
+0110 and 1001. At tt both searches still landed at 1110, the N-sensor caught
+50 fC in 1.42 ns with 33 fC smallest caught, and the P-sensor caught nothing
+up to 150 fC. At ss neither variant found an operating point at the start of
+the transient. The keeper holds the reference gate only to within the level
+its own leakage balance sets, and at tt that level leaves the P reference
+device conducting too little for the latch to hold the strike's side, which
+was not traced further. Neither variant was kept, and the rows stay in
+``signoff/pending``.
