@@ -1110,8 +1110,6 @@ self-biased latch), smallest caught charges N 25 fC and P 20 and 16 fC, codes
 0110 and 1001. At tt both searches still landed at 1110, the N-sensor caught
 50 fC in 1.42 ns with 33 fC smallest caught, and the P-sensor caught nothing
 up to 150 fC. At ss neither variant found an operating point at the start of
-the transient. The keeper holds the reference gate only to within the level
-its own leakage balance sets, and at tt that level leaves the P reference
-device conducting too little for the latch to hold the strike's side, which
-was not traced further. Neither variant was kept, and the rows stay in
-``signoff/pending``.
+the transient. The waveforms of these runs were not examined, so the cause
+of the tt landing and of the missing ss operating point is not known. Neither
+variant was kept, and the rows stay in ``signoff/pending``.
