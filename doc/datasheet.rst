@@ -302,13 +302,61 @@ figures from the CI run, on the extraction.
 7 Corner crossings
 ==================
 
-Each block's shortest bench ran once, outside CI, at nine crossings of
-process, supply and temperature (``make crossings``), on the schematic of
-the cut before the layout. The bias started at every crossing and the
-injected charge stayed within 32.8 to 46.9 fC. The P-sensor missed 50 fC
-within 5 ns at ss, 1.62 V and 105 C, and the N latency reached 4.3 to 4.9 ns
-at ss and fs at 105 C. The design notes (section 4) hold the table. The
-crossings have not been rerun on the drawn sensors.
+Each block's shortest bench ran outside CI at nine crossings of process,
+supply and temperature (``make crossings``), first on the schematic of the
+cut before the layout and then on the drawn sensors, extracted. The table
+gives the detect figures of the drawn sensors. On both netlists the bias
+started at every crossing and the injected charge stayed within 32.8 to
+46.9 fC at 1.62 and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crossing (extracted sensors)
+     - 50 fC caught, N / P
+     - Latency, N / P (ns)
+     - Smallest caught, N / P (fC)
+   * - ss, 1.62 V, 105 C
+     - no / no
+     - none / none
+     - 109.4 / 137.5
+   * - ff, 1.98 V, -40 C
+     - yes / yes
+     - 2.90 / 4.66
+     - 32.8 / 46.9
+   * - ff, 1.62 V, 105 C
+     - yes / no
+     - 4.53 / none
+     - 45.3 / 68.8
+   * - sf, 1.80 V, -40 C
+     - yes / no
+     - 2.96 / none
+     - 31.3 / 75.0
+   * - sf, 1.80 V, 105 C
+     - yes / no
+     - 3.92 / none
+     - 42.2 / 81.3
+   * - fs, 1.80 V, -40 C
+     - yes / no
+     - 4.66 / none
+     - 48.4 / 78.1
+   * - fs, 1.80 V, 105 C
+     - no / no
+     - none / none
+     - 84.4 / 78.1
+   * - ss, 1.62 V, -40 C, passives low
+     - yes / no
+     - 4.62 / none
+     - 46.9 / 93.8
+   * - ff, 1.98 V, 105 C, passives high
+     - no / no
+     - none / none
+     - 59.4 / 62.5
+
+The P keeper leaves its sense gate 1.13 to 2.69 mV off its replica at 105 C
+on the ss, sf, fs and passives-high crossings, against 1 mV. The design
+notes (section 4) hold both tables and the keeper figures.
 
 8 Trim search implementation
 ============================

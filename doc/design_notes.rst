@@ -731,6 +731,98 @@ kept as rows of the project's own at 105 C on every corner
 The N latency also reaches 4.3 to 4.9 ns at ss and fs at 105 C, the same
 cause as the latency rows.
 
+The same four benches were run again at the nine crossings with the drawn
+sensors, extracted as in the CI run (``make crossings``, the bias block and
+the injectors as schematics). The table gives the detect and keeper figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 13 14 14 14 13
+
+   * - Crossing, drawn sensors
+     - Codes N / P
+     - 50 fC caught N / P
+     - Latency N / P (ns)
+     - Smallest caught N / P (fC)
+     - Caught after 150 fC N / P
+     - Keeper N / P (mV)
+   * - ss, 1.62 V, 105 C
+     - 0110 / 1001
+     - no / no
+     - none / none
+     - 109.4 / 137.5
+     - no / no
+     - 0.21 / 2.69
+   * - ff, 1.98 V, -40 C
+     - 0101 / 1001
+     - yes / yes
+     - 2.90 / 4.66
+     - 32.8 / 46.9
+     - yes / yes
+     - 0.00 / 0.01
+   * - ff, 1.62 V, 105 C
+     - 0110 / 1001
+     - yes / no
+     - 4.53 / none
+     - 45.3 / 68.8
+     - yes / no
+     - 0.02 / 0.18
+   * - sf, 1.80 V, -40 C
+     - 0110 / 1001
+     - yes / no
+     - 2.96 / none
+     - 31.3 / 75.0
+     - yes / no
+     - 0.00 / 0.02
+   * - sf, 1.80 V, 105 C
+     - 0111 / 1001
+     - yes / no
+     - 3.92 / none
+     - 42.2 / 81.3
+     - yes / no
+     - 0.02 / 1.13
+   * - fs, 1.80 V, -40 C
+     - 0101 / 1001
+     - yes / no
+     - 4.66 / none
+     - 48.4 / 78.1
+     - no / no
+     - 0.18 / 0.01
+   * - fs, 1.80 V, 105 C
+     - 0101 / 1001
+     - no / no
+     - none / none
+     - 84.4 / 78.1
+     - no / no
+     - 0.10 / 1.28
+   * - ss, 1.62 V, -40 C, passives low
+     - 0101 / 1010
+     - yes / no
+     - 4.62 / none
+     - 46.9 / 93.8
+     - yes / no
+     - 0.01 / 0.00
+   * - ff, 1.98 V, 105 C, passives high
+     - 0110 / 1001
+     - no / no
+     - none / none
+     - 59.4 / 62.5
+     - no / no
+     - 0.07 / 1.35
+
+The bias started at every crossing, and the injected charge stayed within
+32.8 to 46.9 fC at both supply ends (N 32.8 to 45.7 fC, P 33.7 to 46.9 fC),
+as on the schematic. The drawn sensors search to the same codes as the
+schematic within one step. Their slow decision (section 6) now fails more
+crossings than the schematic did. The drawn N-sensor misses 50 fC within
+5 ns at ss 1.62 V 105 C, fs 105 C and ff 1.98 V 105 C with high passives,
+and the drawn P-sensor catches it only at ff 1.98 V -40 C (4.66 ns). The P
+keeper misses its 1 mV row at 105 C on the ss, sf, fs and passives-high
+crossings (1.13 to 2.69 mV), as before. The N miss at 105 C is kept as a
+row of the project's own at 105 C on every corner (``detect_n_hot``), beside
+``detect_p_hot`` and ``keeper_p_hot``. Each of these misses is the slow
+decision of section 6, and they stand in ``signoff/pending``.
+
 5 Clamp loops
 =============
 
