@@ -582,6 +582,82 @@ reached within the bench's ramp.
      - 71.8
      - 86.8
 
+The drift bench checks the trimmed part at the ends of its range with the
+code it would get on a tester. Within one ngspice run it searches at 27 C and
+1.80 V with the process models of the corner, then powers up again at each
+end (-40 C and 105 C at 1.80 V, 1.62 V and 1.98 V at 27 C) and loads the
+searched codes. The quiet window opens 1 us after the load, once the 500 ns
+latch reset is over, and each well is struck once with 50 fC, the p-well
+1.5 us into the window and the n-well 1 us later. The corner's header sets the temperature and the vdd
+parameter after the deck's own, and ``reset`` returns to the header's
+temperature. Each run therefore sets its supply by ``alterparam`` before the
+reset and its temperature by ``option temp`` after it. A probe resistor with
+a known temperature coefficient reads back -40, 105 and 27 C in the end runs
+and 27 C in the search. A scratch deck of one NMOS and one PMOS gave the
+same drain currents with ``option temp`` after a reset as with the header's
+temperature (``signoff sim --at temp=-40,105`` at tt).
+
+The bench was run with ``signoff sim`` at tt, ss and ff, once on the
+extraction of the drawn sensors and once on their schematics. The table
+gives the searched codes, the ends at which each sensor both held and caught
+50 fC within 5 ns, and the latency from the strike current peak at each end.
+Both sensors held at every end with the searched code read back, in every
+run. The 5 ns window opens at the strike, 18 ps before the current peak, so
+the P flag at 4.99 ns (ff, -40 C, extracted) falls outside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 10 25 25
+
+   * - Run
+     - Codes N / P
+     - Ends N
+     - Ends P
+     - Latency N at -40 C / 105 C / 1.62 V / 1.98 V (ns)
+     - Latency P at -40 C / 105 C / 1.62 V / 1.98 V (ns)
+   * - tt, extracted
+     - 0110 / 1001
+     - 3
+     - 0
+     - 3.61 / 7.40 / 4.67 / 4.81
+     - 7.67 / 8.96 / 10.13 / 7.71
+   * - ss, extracted
+     - 0110 / 1010
+     - 1
+     - 0
+     - 4.82 / 9.25 / 6.12 / 6.13
+     - 8.85 / 7.41 / 9.79 / 7.65
+   * - ff, extracted
+     - 0110 / 1001
+     - 4
+     - 0
+     - 2.58 / 4.61 / 3.14 / 3.19
+     - 4.99 / 6.19 / 6.86 / 5.19
+   * - tt, schematic
+     - 0110 / 1001
+     - 4
+     - 4
+     - 1.32 / 2.58 / 1.66 / 1.63
+     - 2.85 / 3.34 / 3.69 / 2.89
+   * - ss, schematic
+     - 0110 / 1010
+     - 4
+     - 4
+     - 1.82 / 3.75 / 2.37 / 2.31
+     - 3.46 / 3.17 / 3.95 / 3.07
+   * - ff, schematic
+     - 0110 / 1001
+     - 4
+     - 4
+     - 0.91 / 1.45 / 1.18 / 1.13
+     - 1.92 / 2.25 / 2.49 / 1.96
+
+The 7 to 13 mV drift of the trip does not cost a false flag or a missed
+strike on the schematics. On the drawn sensors the misses are the slow
+decision of the latency rows (section 3), which is slowest at 105 C for the
+N-sensor. Rows ``drift_n`` and ``drift_p`` are not met and stand in
+``signoff/pending``.
+
 3 Latency attempts
 ==================
 

@@ -171,7 +171,7 @@ The findings, their severity, the fix and the covering run are listed below.
      - A code searched at 27 C flagged with no strike at -40 C and missed 50 fC at 105 C on the N-sensor.
      - serious
      - Sensors redesigned so that the step and the remaining offset share one temperature behaviour.
-     - ``make thresholds`` prints the trip per code at -40, 27 and 105 C.
+     - ``make thresholds`` prints the trip per code at -40, 27 and 105 C. The ``drift`` bench loads the code searched at 27 C and 1.80 V at -40 C, 105 C, 1.62 V and 1.98 V and strikes each well with 50 fC (rows ``drift_n`` and ``drift_p``).
    * - V10
      - Both flags rose at the first latch release after power-up, before the bias had settled.
      - serious

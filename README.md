@@ -72,6 +72,18 @@ only on the extraction, in the same CI run.
 | Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 15 / 0 | mismatch |
 | Mismatch: latency range of the caught samples, N (ns) | 3.74 to 4.83 | 4.83 | 3.30 to 4.85 | mismatch |
 
+The drift bench searches at 27 C and 1.80 V with the process models of each
+corner, then loads that code at -40 C and 105 C (1.80 V) and at 1.62 V and
+1.98 V (27 C) and strikes each well with 50 fC. It has not been through a CI
+run yet. Its figures below come from `signoff sim signoff/tbics.toml drift`
+at each corner, on the extraction and on the schematics.
+
+| Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| Code searched at 27 C and 1.80 V, N / P | 0110 / 1001 | 0110 / 1001 | 0110 / 1010 | 0110 / 1010 | 0110 / 1001 | 0110 / 1001 |
+| Ends of four that hold and catch 50 fC within 5 ns, N / P | 3 / 0 | 4 / 4 | 1 / 0 | 4 / 4 | 4 / 0 | 4 / 4 |
+| Slowest latency over the ends, N / P (ns) | 7.40 / 10.13 | 2.58 / 3.69 | 9.25 / 9.79 | 3.75 / 3.95 | 4.61 / 6.86 | 1.45 / 2.49 |
+
 The drawn cells are listed below, from `signoff run signoff/sense.toml`.
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
@@ -144,6 +156,8 @@ Every row that is not met, and every part that is not built yet, stands in
 | Non-detect for 1 us of 50 MHz activity, N and P | met (extracted) |
 | Latency at most 2 ns, N | not met (4.69 ns extracted; 2.04 ns at ss on the schematic) |
 | Latency at most 2 ns, P | not met (no flag within 5 ns extracted; 2.90 to 4.12 ns on the schematic) |
+| Code searched at 27 C and 1.80 V holds and catches 50 fC within 5 ns at -40 C, 105 C, 1.62 V and 1.98 V, N | not met on the extraction (3 / 1 / 4 ends at tt / ss / ff, `signoff sim`), met on the schematic |
+| The same, P | not met on the extraction (no end at any corner, `signoff sim`), met on the schematic |
 | Every mismatch sample gets a valid code, N and P | met (extracted) |
 | Every mismatch sample detects 50 fC, N | not met (31 of 48 samples, extracted) |
 | Every mismatch sample detects 50 fC, P | not met (no sample, extracted) |
