@@ -54,7 +54,8 @@ The IP top level has the pins listed below.
      - trim codes, 1111 most sensitive
    * - RST_N, RST_P
      - in
-     - latch reset, active high, also restores the sense gate
+     - latch reset, active high, also restores the sense gate; driven by a
+       standard cell (edges under 1 ns), see section 10
    * - DET_N, DET_P
      - out
      - detect flags, active high, held until reset
@@ -479,6 +480,12 @@ in ``signoff/pending`` with its reason.
        flags 5.0 to 10.1 ns after the strike (met on the schematic)
    * - Pair area (own goal of 1200 um2)
      - 9462 um2
+
+The latch resets must be released with a fast edge. A release spread over
+100 ns turned the P latch over at ff, 1.98 V and 105 C (clamp bench, while
+designing), and no row covers the edge rate. The trim search drives both
+resets through sky130_fd_sc_hd__buf_2 cells, whose edges are about 0.1 ns
+in the benches.
 
 The design notes (section 6) record the attempts on the drawn sensors and
 the analysis of the P-sensor's excess current. The aligned-switching
