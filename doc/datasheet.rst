@@ -54,8 +54,8 @@ The IP top level has the pins listed below.
      - trim codes, 1111 most sensitive
    * - RST_N, RST_P
      - in
-     - latch reset, active high, also restores the sense gate; driven by a
-       standard cell (edges under 1 ns), see section 10
+     - latch reset, active high, also restores the sense gate; needs a
+       fast release edge (section 10)
    * - DET_N, DET_P
      - out
      - detect flags, active high, held until reset
@@ -483,9 +483,8 @@ in ``signoff/pending`` with its reason.
 
 The latch resets must be released with a fast edge. A release spread over
 100 ns turned the P latch over at ff, 1.98 V and 105 C (clamp bench, while
-designing), and no row covers the edge rate. The trim search drives both
-resets through sky130_fd_sc_hd__buf_2 cells, whose edges are about 0.1 ns
-in the benches.
+designing), and no row covers the edge rate. The benches drive both resets
+from the trim search through sky130_fd_sc_hd__buf_2 cells.
 
 The design notes (section 6) record the attempts on the drawn sensors and
 the analysis of the P-sensor's excess current. The aligned-switching
