@@ -268,9 +268,9 @@ trip at every code, and the curves below the extracted one.
 
 The P array's binary weights part at two codes, 12.5 mV from 0111 to 0110
 and 3.8 mV from 0101 to 0100 at tt. The trip at a fixed code moves by 7 to
-13 mV from -40 to 105 C on the schematic, and by 13.6 mV (N at 0110) and
-12.8 mV (P at 1001) on the first drawn cut, because the step follows the
-bias block's PTAT current.
+13 mV from -40 to 105 C on the schematic, and by 14.1 mV (N at 0110) and
+6.8 mV (P at 1001) on the drawn sensors (thresholds bench at tt, extracted),
+because the step follows the bias block's PTAT current.
 
 A part is trimmed once at 27 C and 1.80 V and keeps that code. The drift
 bench searches there with each corner's process models, then loads the code

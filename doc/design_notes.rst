@@ -899,6 +899,14 @@ row of the project's own at 105 C on every corner (``detect_n_hot``), beside
 ``detect_p_hot`` and ``keeper_p_hot``. Each of these misses is the slow
 decision of section 6, and they stand in ``signoff/pending``.
 
+The hold bench was also run with the codes of the 16 mismatch samples at tt,
+each sample searching its own code, so that the codes at both ends of the
+window meet the LFSR workload (``make window-hold``, drawn sensors,
+extracted). Every sample held for both sensors, with codes N 0100 to 1001
+and P 1000 to 1011. An earlier run of the same bench on the schematics,
+with the 80 ns reset between codes that the search had then, held in all 16
+samples too, with codes N 0100 to 1001 and P 1000 to 1010.
+
 5 Clamp loops
 =============
 

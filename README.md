@@ -100,8 +100,12 @@ the measurements behind them. The trim steps at tt and 27 C on the schematic
 are 7.4 to 8.4 mV on the N-sensor and mostly 6.3 to 7.5 mV on the P-sensor
 (`make thresholds`), and the static trip per code of the first drawn cut (`signoff sim
 signoff/tbics.toml thresholds` on the extraction, tt) lies within 2.5 mV of
-the schematic's. The trip at a fixed code moves by 7 to
-13 mV from -40 to 105 C. The design notes hold the whole table.
+the schematic's. The trip at a fixed code moves by 7 to 13 mV from -40 to
+105 C on the schematic, and at the landing codes of the drawn sensors by
+14.1 mV (N 0110) and 6.8 mV (P 1001) (`signoff sim signoff/tbics.toml
+thresholds`, tt, extracted). The design notes hold the whole table. The hold
+bench with the codes of the 16 mismatch samples at tt held on both drawn
+sensors in every sample (`make window-hold`, extracted).
 
 ![sense_n](doc/sense_n_layout.png) ![sense_p](doc/sense_p_layout.png)
 
