@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings window-hold datasheet-plots test script-test \
+.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings inject-noise window-hold datasheet-plots test script-test \
         signoff pending clean
 
 all: views detect
@@ -100,6 +100,11 @@ CROSSINGS := ss_1v62_105c,ff_1v98_m40c,ff_1v62_105c,sf_1v80_m40c,sf_1v80_105c,fs
 crossings: views
 	signoff sim benches/extended/extended.toml startup inject keeper detect \
 		--corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# Output noise of the injector reference, outside CI
+inject-noise: tools
+	signoff sim benches/extended/extended.toml inject_noise --corner $(PLOT_CORNERS) -j 3 \
+		--out $(BUILD)/inject_noise
 
 # Hold with the codes of 16 mismatch samples, outside CI
 window-hold: views

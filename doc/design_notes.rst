@@ -196,6 +196,15 @@ are from the schematic unless a note says otherwise.
      - Its body sat at VDD, which raised the narrow device's threshold.
      - Replica and limiter sit in an n-well tied to the reference.
 
+The noise of the injector reference was estimated by ``.noise`` on the
+enabled reference with the N injector's reservoir on its output, integrated
+from 1 Hz to 10 GHz (``make inject-noise``, schematic). The integral over
+the reservoir's band includes its kT/C. The level carries 1.43 / 1.23 /
+1.75 mV rms at tt / ss / ff on 1.25 V, which would move a 40 fC charge by
+0.046 / 0.040 / 0.056 fC rms, against the 8 fC of the charge window. The
+injector switches and the rest of the clocked injector were not in this
+run, so the figure is an estimate of the level's part only.
+
 1.4 Sensors
 -----------
 

@@ -132,6 +132,7 @@ The make targets are listed below.
 | `make detect-schematic` | the detect bench with the two sensors as schematics, at `CORNER` (a comma list is allowed), outside CI |
 | `make thresholds` | trip point of each sensor at every code at -40, 27 and 105 C, at one corner (`CORNER=...`), outside CI |
 | `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
+| `make inject-noise` | output noise of the injector reference at three corners, by `.noise`, outside CI |
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
 | `make logic-bench` | the self-checking bench of the trim search around the real-number model (`model/tbics.sv`), in Icarus |
 | `make reset-test` | the trim search's outputs checked for unknown values after reset, in Icarus |
