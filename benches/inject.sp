@@ -52,7 +52,13 @@ XMim_p   plate_p  0  sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9
 set num_threads=1
 save v(vdd) v(well_n) v(well_p) v(det_n) v(det_p) v(done) i(vmeter_n) i(vmeter_p)
 + v(xtop.xinject_n.drive) v(xtop.xinject_n.plate) v(xtop.xinject_p.drive) v(xtop.xinject_p.plate)
-tran 10n 112u 0 50n
+
+* The charge edges are timed inside the injectors, so no source breakpoint
+* lands near them. With 50 ns steps, and on the schematic sensors with 5 ns
+* trapezoidal steps, a trimmed latch flipped just before the edge with no well
+* step. Gear steps of at most 5 ns give the flags of 1 ns trapezoidal steps.
+option method=gear
+tran 10n 112u 0 5n
 rusage time
 
 let mim_n  = v(xtop.xinject_n.drive) - v(xtop.xinject_n.plate)

@@ -195,6 +195,25 @@ are from the schematic unless a note says otherwise.
    * - The P replica of the drive limiter had no headroom.
      - Its body sat at VDD, which raised the narrow device's threshold.
      - Replica and limiter sit in an n-well tied to the reference.
+   * - DET_N or DET_P was often high 5 to 20 ns before the injector's
+       drive moved, with no well step, on the drawn sensors and on the
+       schematics (inject bench at tt, ss and ff, ``signoff sim``).
+     - No path from the injector. The charge edge is timed inside the
+       injector, so no source breakpoint lands near it, and the bench took
+       50 ns trapezoidal steps up to it. The trimmed latch flipped inside
+       the one 14 ns step before the edge. Over the 50 ns before that step
+       VDD, BIAS_N, BIAS_P, the well and the sense gate moved by less than
+       1 uV and node A by 3 uV (hand run of the bench's deck at tt and
+       1.80 V, drawn sensors). With 5 ns trapezoidal steps the drawn sensors
+       held, but the schematic N-sensor still flipped 2 ns before the edge.
+     - The bench takes Gear steps of at most 5 ns. Hand runs of the tt,
+       1.80 V deck with trapezoidal steps of 2 ns (drawn) and 1 ns
+       (schematic) give the same flag times within 1 ns, all after the well
+       step. No flag now rises early
+       at tt, ss and ff at either supply end on the drawn sensors, and each
+       comes 6 to 15 ns after the drive edge. At ff and 105 C the charge is
+       33 to 34 fC, and the N-sensor misses it at 1.98 V and the P-sensor
+       at 1.62 V.
 
 1.4 Sensors
 -----------
