@@ -215,6 +215,12 @@ are from the schematic unless a note says otherwise.
        33 to 34 fC, and the N-sensor misses it at 1.98 V and the P-sensor
        at 1.62 V.
 
+The detect bench at tt on the drawn sensors, run once with its steps held
+to 5 ns as well (``signoff sim`` in a scratch copy), gave the same codes,
+latencies and smallest caught charges to every printed digit, because its
+strike sources place breakpoints at each event. The hold, mismatch, drift
+and powerup benches keep 50 ns steps and were not rerun that way.
+
 The noise of the injector reference was estimated by ``.noise`` on the
 enabled reference with the N injector's reservoir on its output, integrated
 from 1 Hz to 10 GHz (``make inject-noise``, schematic). The integral over
