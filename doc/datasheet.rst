@@ -151,7 +151,7 @@ column is empty until the model is characterised.
      - yes / no
    * - Latency from the strike current peak (ns)
      - 1.67 / 3.26
-     - 4.69 / none
+     - 4.49 / none
      - 2.04 / 4.12
      - none / none
      - 1.44 / 2.90
@@ -208,14 +208,24 @@ below, on the extraction.
      - 0.95 / 1.34
      - calibrate
    * - Injected test charge at 1.62 / 1.98 V, N (fC)
-     - 39.1 / 39.4
+     - 39.2 / 39.4
      - 45.4 / 45.6
      - 32.8 / 33.2
      - inject
    * - Injected test charge at 1.62 / 1.98 V, P (fC)
-     - 40.1 / 40.3
+     - 40.2 / 40.3
      - 46.5 / 46.7
      - 33.7 / 33.9
+     - inject
+   * - Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, N
+     - yes / yes
+     - yes / yes
+     - yes / no
+     - inject
+   * - Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, P
+     - yes / yes
+     - yes / yes
+     - no / yes
      - inject
    * - Quiescent current, test mode off (uA)
      - 4.97
@@ -323,7 +333,7 @@ figures from the CI run, on the extraction.
    * - Samples that catch 50 fC within 5 ns
      - 15 / 0
      - 1 / 0
-     - 15 / 0
+     - 14 / 0
 
 7 Corner crossings
 ==================
@@ -467,10 +477,10 @@ in ``signoff/pending`` with its reason.
    * - 50 fC detected, every corner
      - N misses at ss (59 fC), P at every corner (56 to 109 fC)
    * - Latency at most 2 ns
-     - N 4.69 ns at tt and ff and none within 5 ns at ss, P none within
+     - N 4.49 ns at tt, 4.69 ns at ff and none within 5 ns at ss, P none within
        5 ns (schematic 1.44 to 2.04 ns for N and 2.90 to 4.12 ns for P)
    * - Every mismatch sample detects 50 fC
-     - N 31 of 48 samples, P none
+     - N 30 of 48 samples, P none
    * - Model agreement within 20 %
      - the model is not characterised yet
    * - Trip drift at a fixed code (own budget of 4 mV)
