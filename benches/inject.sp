@@ -56,7 +56,8 @@ save v(vdd) v(well_n) v(well_p) v(det_n) v(det_p) v(done) i(vmeter_n) i(vmeter_p
 * The charge edges are timed inside the injectors, so no source breakpoint
 * lands near them. With 50 ns steps, and on the schematic sensors with 5 ns
 * trapezoidal steps, a trimmed latch flipped just before the edge with no well
-* step. Gear steps of at most 5 ns give the flags of 1 ns trapezoidal steps.
+* step. Gear steps of at most 5 ns gave the flag times of 1 ns trapezoidal
+* steps in hand runs at tt and 1.80 V.
 option method=gear
 tran 10n 112u 0 5n
 rusage time

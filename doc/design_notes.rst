@@ -143,6 +143,10 @@ are from the schematic unless a note says otherwise.
        bench ended at 56 us, while the longest search now ends 15 us after
        TEST at 42 us.
      - The clock stops at 58 us and the power-up bench runs to 60 us.
+   * - The injector noise bench printed no charge figure at its first run.
+     - After ``noise`` the current plot is the noise plot, so the level
+       taken from the operating point was no longer a vector there.
+     - The level is kept in a variable (``set``) before the noise analysis.
 
 1.3 Bias and injectors
 ----------------------
