@@ -103,7 +103,12 @@ clock.
 
 After rst_n rises, both latch resets are held for 1600 cycles (32 us), so
 that the bias and the sense gate levels have settled at every corner before
-a latch is released. A search or a load asked for during that wait starts
+a latch is released after a supply ramp from 0 V. After a power-down, the
+bias fails to restart in time at ss, 1.62 V and -40 C. It reaches 90 % of its
+current 29 us after a 20 us power-down and 67 us after a 200 us one, so the
+sense gate bias has not settled when the hold ends, and the search then
+reports other codes or a defective N-sensor (restart benches, ``signoff
+sim``, schematic bias with the drawn sensors). A search or a load asked for during that wait starts
 when it ends. A search resets both latches for 16 cycles (320 ns) at each
 code and then watches them for 32 cycles through the synchronisers. A
 sensor whose latch stays clear keeps that code and stops stepping, and its

@@ -8,12 +8,19 @@
 .param t_rstn  = 2u
 .param t_armed = {t_rstn + 1700*20n}
 
+* Supply ramp, and a power-down at t_down for t_off. A deck that wants the
+* power-down sets both after this file, since the last .param wins.
+.param t_ramp  = 1u
+.param t_down  = 1
+.param t_off   = 1u
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
 * one ramp feeds the pair through an ammeter and the block and logic beside it
-vsupply  supply_src 0  pwl(0 0 1u {vdd})
+vsupply  supply_src 0  pwl(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_down+1u} 0
++                          {t_down+1u+t_off} 0 {t_down+2u+t_off} {vdd})
 vmeter   supply_src supply_ip 0
 rsupply  supply_ip vdd 0.5
 csupply  vdd 0 100p

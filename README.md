@@ -170,7 +170,8 @@ Every row that is not met, and every part that is not built yet, stands in
 | Every mismatch sample detects 50 fC, P | not met (no sample, extracted) |
 | Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic injectors beside the drawn sensors) |
 | Quiescent current at most 5 uA | met (4.97 uA, extracted sensors) |
-| Bias and injector reference start-up, injector reference phase margin | met (schematic) |
+| Bias and injector reference start-up from a supply ramp, injector reference phase margin | met (schematic) |
+| Bias restart after a power-down and from a held zero-current state | not met: at ss, 1.62 V, -40 C the bias fails to restart in time after a power-down (90 % of its current 29 us after a 20 us power-down and 67 us after a 200 us one, so the sense gate bias is still off when the search's power-up hold ends), and it stays at zero current after a held zero-current state (restart benches, schematic bias) |
 | Drawn sensors, DRC and LVS | met |
 | Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
 | Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
