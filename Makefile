@@ -12,7 +12,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings inject-noise window-hold datasheet-plots test script-test \
+.PHONY: all views tools fixture fixture-check layout layout-png detect detect-schematic thresholds crossings restart-crossings inject-noise window-hold datasheet-plots test script-test \
         signoff pending clean
 
 all: views detect
@@ -100,6 +100,14 @@ CROSSINGS := ss_1v62_105c,ff_1v98_m40c,ff_1v62_105c,sf_1v80_m40c,sf_1v80_105c,fs
 crossings: views
 	signoff sim benches/extended/extended.toml startup inject keeper detect \
 		--corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# Restart benches at the crossings and at the supply and temperature ends of
+# tt, ss and ff, outside CI
+SUPPLY_ENDS := tt_1v62_m40c,tt_1v62_105c,tt_1v98_m40c,tt_1v98_105c,ss_1v98_m40c,ss_1v98_105c,ff_1v62_m40c
+restart-crossings: views
+	signoff sim benches/extended/extended.toml restart restart_search \
+		--corner tt_1v80_27c,ss_1v62_m40c,ff_1v98_105c,$(CROSSINGS),$(SUPPLY_ENDS) -j 7 \
+		--out $(BUILD)/restart_crossings
 
 # Output noise of the injector reference, outside CI
 inject-noise: tools

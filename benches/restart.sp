@@ -19,8 +19,8 @@ Restart bench: bias after a power-down and from its zero-current state
 * ----------------------------------------------------------------------------
 
 * Ramp up, fall at t_down, stay off for t_off and return. With hold_zero the
-* supply stands at vdd from the start and the core is held at zero current
-* until t = 0 by the .ic below.
+* supply stands at vdd from the start, and the .ic below holds the core at
+* zero current and both start-up nodes at their running levels until t = 0.
 vsupply  supply_src 0  pwl(0 {vdd*hold_zero} {t_ramp} {vdd}
 +                          {t_down} {vdd} {t_down+t_edge} {vdd*hold_zero}
 +                          {t_down+t_edge+t_off} {vdd*hold_zero}
@@ -31,6 +31,7 @@ raux     supply_src vdd_aux 0.5
 caux     vdd_aux 0 100p
 
 .ic v(xtop.xbias.gate_n)=0 v(xtop.xbias.gate_p)={vdd*hold_zero} v(xtop.xbias.kick)=0
++   v(xtop.xbias.start)={vdd*hold_zero}
 
 * ----------------------------------------------------------------------------
 * Sensor pair and block
@@ -101,17 +102,20 @@ foreach case 1 2 3 4
   tran 20n $&t_stop 0 100n
   rusage time
 
-  * core current
+  * Core current against the one settled after the fresh ramp of the first
+  * run, so that a core left at zero current cannot pass on its own level
   let t_tail = t_stop - 5u
-  let settled = -1
+  if $case = 1
+    meas tran settled avg v(xtop.xbias.degen) from=$&t_tail to=$&t_stop
+    set core_final = "$&settled"
+  end
   let start = -1
   let floor = -1
-  meas tran settled avg v(xtop.xbias.degen) from=$&t_tail to=$&t_stop
-  let target = 0.9 * settled
+  let target = 0.9 * $core_final
   let t_window = t_back + window
   meas tran start when v(xtop.xbias.degen)=$&target rise=last
   meas tran floor min v(xtop.xbias.degen) from=$&t_window to=$&t_stop
-  let started = (settled gt 0) * (start gt 0) * (start le t_window) * (floor ge target)
+  let started = ($core_final gt 0) * (start gt 0) * (start le t_window) * (floor ge target)
   let start_us = 999
   if start gt 0
     let start_us = (start - t_back) * 1e6

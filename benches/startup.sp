@@ -42,6 +42,10 @@ XLoad_pf   load_pf  load_pf  vdd_fast  vdd_fast  sky130_fd_pr__pfet_01v8 W=1 L=2
 * Run and measure
 * ----------------------------------------------------------------------------
 
+* Gear steps, because trapezoidal ones left the ammeters' branch currents
+* ringing about a steady operating point, a few percent off the devices'.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vn_slow) i(vp_slow) i(vn_fast) i(vp_fast)

@@ -103,12 +103,17 @@ clock.
 
 After rst_n rises, both latch resets are held for 1600 cycles (32 us), so
 that the bias and the sense gate levels have settled at every corner before
-a latch is released after a supply ramp from 0 V. After a power-down, the
-bias fails to restart in time at ss, 1.62 V and -40 C. It reaches 90 % of its
-current 29 us after a 20 us power-down and 67 us after a 200 us one, so the
-sense gate bias has not settled when the hold ends, and the search then
-reports other codes or a defective N-sensor (restart benches, ``signoff
-sim``, schematic bias with the drawn sensors). A search or a load asked for during that wait starts
+a latch is released. The bias reaches 90 % of its current within 1 us of the
+end of a supply ramp, both after a ramp from 0 V and after a power-down of
+20 us or 200 us, and when the hold ends both sense gate bias levels are
+within 0.01 mV of those after a fresh power-up. A zero-current state held
+with the supply steady is left within 9.3 us at ss, 1.62 V and -40 C and
+within 19 us at the fs, -40 C crossing. These figures come from the restart
+bench at tt, ss and ff and at 16 crossings of supply, temperature and
+process (``signoff sim``, schematic bias with the drawn sensors). After both
+power-downs the search gives the codes of a fresh power-up at all 19
+corners, with no flag in the 60 us that follow (restart_search bench, same
+runs). A search or a load asked for during that wait starts
 when it ends. A search resets both latches for 16 cycles (320 ns) at each
 code and then watches them for 32 cycles through the synchronisers. A
 sensor whose latch stays clear keeps that code and stops stepping, and its
@@ -233,7 +238,7 @@ below, on the extraction.
      - no / yes
      - inject
    * - Quiescent current, test mode off (uA)
-     - 4.97
+     - 4.98
      -
      -
      - quiescent

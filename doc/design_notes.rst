@@ -170,6 +170,49 @@ are from the schematic unless a note says otherwise.
    * - casc_p took about 8 us to settle at ss after start-up.
      - 25 nA discharging about 200 fF.
      - XN11 holds casc_p low during the kick.
+   * - After a power-down at ss, 1.62 V and -40 C the bias reached 90 % of
+       its current 29 us (20 us off) and 67 us (200 us off) after the
+       supply returned, so the sense gate bias was 627 mV off when the
+       search's hold ended. The search then reported N 1001, or N
+       defective, and DET_N set with no strike. A zero-current state held
+       with the supply steady was not left within 150 us at ss and took
+       44 us at tt (restart and restart_search benches, ``signoff sim``).
+     - gate_n keeps about 0.4 V through the off time at -40 C. XN10 had its
+       source on gate_n, so the kick lost that much drive, and XN9, partly
+       on, emptied kick. XN12 drew its source current through the long
+       diode XN6, so it acted as a source follower and passed pA.
+     - XN10's source moved to VSS. XN12 gave way to a DC start in which a
+       native device pulls the node start low while the core carries no
+       current, XP13 then charges kick, and XP14, a core mirror, holds
+       start at VDD once the core runs. It draws 9 nA at tt (quiescent
+       4.976 uA). Every return now reaches 90 % before the end of its 1 us
+       ramp at tt, ss, ff and 16 crossings.
+   * - The first DC start fed gate_n from an hvt PMOS. A held zero-current
+       state took 48 us to leave at fs, -40 C, and BIAS_N rose by 7.5 % at
+       ss, 1.62 V, 105 C and by 47 % at 1.98 V (a deck of the bias alone
+       against the previous bias, ``signoff sim``).
+     - The native device passes only 30 pA at fs and -40 C, start had to
+       fall about 1 V into the 3.5 pF of gate_n, and XP14 pulled it back as
+       soon as the core drew current. The hvt PMOS leaks into gate_n in the
+       ss models at 105 C, and its W=0.42 L=1 bin fails the model checks
+       there.
+     - XP13 is a regular PMOS of L=0.15 that charges the 21 fF kick node,
+       so XN10 starts the core, and its leakage goes to XN9 rather than the
+       core. The held state is left within 9.3 us at ss, -40 C and 18.8 us
+       at fs, -40 C, and the core currents stay within 0.1 % of the
+       previous bias's at 19 corners.
+   * - The startup bench read the fast-ramp BIAS_P 2 % low until 100 us and
+       one sample at 66 nA on the slow ramp's breakpoint, at tt, 1.62 V,
+       -40 C and fs, -40 C, while every node voltage and the load device's
+       drain current stayed steady.
+     - Trapezoidal steps left the ammeter's branch current ringing.
+     - The startup bench takes Gear steps.
+   * - The restart bench's first cut judged each run against its own final
+       current, so a bias left at zero current passed. The planted fault
+       with XP14's gate on gate_n showed it.
+     - The 90 % target came from a current that never rose.
+     - Every run is judged against the current and sense gate levels
+       settled after the fresh ramp of the first run.
    * - At ff and 105 C the injector's drive node sat at 1.01 V.
      - An L=0.15 PMOS switch leaked 0.3 uA against the slow return mirror.
      - L=0.35 on both fast switches.

@@ -257,3 +257,8 @@ The findings, their severity, the fix and the covering run are listed below.
      - minor
      - The strings are drawn and extracted, so their loads are simulated. res_xhigh_po was not taken, because in ngspice it loses its temperature coefficient and can give a false operating point.
      - Area figure and extracted rows of ``signoff run signoff/sense.toml``.
+   * - S1
+     - After a power-down at ss, 1.62 V, -40 C the bias restarted 29 to 67 us late, and a held zero-current state was not left within 150 us.
+     - serious
+     - Kick device sourced at VSS, and a native-device DC start.
+     - ``restart`` and ``restart_search`` benches.

@@ -63,23 +63,33 @@ XN8  BIAS_P   casc_n  mid_p   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AS=2.32 AD=2.
 * Start-up
 * ----------------------------------------------------------------------------
 
-* The supply ramp couples kick high, which bridges gate_p to gate_n until the
-* core runs and XN9 discharges kick. Nothing flows here once started.
+* A supply ramp couples kick high, and XN10 pulls gate_p to VSS until the
+* core runs and XN9 discharges kick. Its source is VSS, not gate_n, because
+* gate_n can keep 0.4 V through a short power-down.
 XC1  kick     VDD     sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XN9  kick     gate_n  VSS     VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 AS=2.32 AD=2.32 PS=16.58 PD=16.58
-XN10 gate_p   kick    gate_n  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.12 AD=0.12 PS=1.42 PD=1.42
+XN10 gate_p   kick    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.12 AD=0.12 PS=1.42 PD=1.42
 
 * Hold casc_p low during the kick. Its 25 nA sink alone takes about 8 us to
 * pull the long diode's gate down at ss and -40 C.
 XN11 casc_p   kick    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.12 AD=0.12 PS=1.42 PD=1.42
 
-* DC start. With no current casc_p floats high and casc_n low, so XN12 pulls
-* gate_p down. Running, its VGS is -0.2 to +0.2 V, below threshold.
-XN12 gate_p   casc_p  casc_n  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.12 AD=0.12 PS=1.42 PD=1.42
+* DC start for a steady supply. With no core current the native device pulls
+* start low and XP13 charges kick, which starts the core as a ramp does.
+* Running, XP14 holds start near VDD and carries only the native device's
+* 9 nA (tt).
+XN13 start    VSS     VSS     VSS  sky130_fd_pr__nfet_05v0_nvt W=0.42 L=1 AS=0.12 AD=0.12 PS=1.42 PD=1.42
+* one unit's W/L, holds start within 70 mV of VDD at every crossing
+XP14 start    gate_p  VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.5 L=1 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+* Short, for a small gate on start. Its leakage while off goes into kick,
+* where XN9 sinks it, and not into the core.
+XP13 kick     start   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.12 AD=0.12 PS=1.42 PD=1.42
 
 * wire loads, estimated
 Cwire_gate_n  gate_n  VSS  10f
 Cwire_gate_p  gate_p  VDD  10f
 Cwire_degen   degen   VSS  5f
+Cwire_kick    kick    VSS  1f
+Cwire_start   start   VSS  0.5f
 
 .ends bias

@@ -67,7 +67,7 @@ only on the extraction, in the same CI run.
 | Injected test charge at 1.62 / 1.98 V, P (fC) | 40.2 / 40.3 | 46.5 / 46.7 | 33.7 / 33.9 | inject |
 | Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, N | yes / yes | yes / yes | yes / no | inject |
 | Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, P | yes / yes | yes / yes | no / yes | inject |
-| Quiescent current, both sensors, bias and injectors (uA) | 4.97 | | | quiescent |
+| Quiescent current, both sensors, bias and injectors (uA) | 4.98 | | | quiescent |
 | Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.16 | 0.26 | 0.24 | keeper |
 | Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | yes / yes | yes / yes | powerup |
 | Mismatch: codes N / P over 16 samples | 0100 to 1001 / 1000 to 1011 | 0001 to 1000 / 1001 to 1101 | 0100 to 1001 / 0111 to 1010 | mismatch |
@@ -134,6 +134,7 @@ The make targets are listed below.
 | `make detect-schematic` | the detect bench with the two sensors as schematics, at `CORNER` (a comma list is allowed), outside CI |
 | `make thresholds` | trip point of each sensor at every code at -40, 27 and 105 C, at one corner (`CORNER=...`), outside CI |
 | `make crossings` | the shortest bench of each block at the corner crossings, outside CI |
+| `make restart-crossings` | the restart and restart_search benches at tt, ss, ff, the nine crossings and the other supply and temperature ends of tt, ss and ff, outside CI |
 | `make inject-noise` | output noise of the injector reference at three corners, by `.noise`, outside CI |
 | `make window-hold` | the hold bench on 16 mismatch samples, each with its own searched code, outside CI |
 | `make logic-bench` | the self-checking bench of the trim search around the real-number model (`model/tbics.sv`), in Icarus |
@@ -169,9 +170,9 @@ Every row that is not met, and every part that is not built yet, stands in
 | Every mismatch sample detects 50 fC, N | not met (30 of 48 samples, extracted) |
 | Every mismatch sample detects 50 fC, P | not met (no sample, extracted) |
 | Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic injectors beside the drawn sensors) |
-| Quiescent current at most 5 uA | met (4.97 uA, extracted sensors) |
+| Quiescent current at most 5 uA | met (4.98 uA, extracted sensors) |
 | Bias and injector reference start-up from a supply ramp, injector reference phase margin | met (schematic) |
-| Bias restart after a power-down and from a held zero-current state | not met: at ss, 1.62 V, -40 C the bias fails to restart in time after a power-down (90 % of its current 29 us after a 20 us power-down and 67 us after a 200 us one, so the sense gate bias is still off when the search's power-up hold ends), and it stays at zero current after a held zero-current state (restart benches, schematic bias) |
+| Bias restart after power-downs of 20 and 200 us and from a held zero-current state, with the search's codes after the return | met at tt, ss and ff and at 16 crossings (restart and restart_search benches, schematic bias); 90 % of the current within 1 us of each return, held zero state left within 19 us |
 | Drawn sensors, DRC and LVS | met |
 | Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
 | Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
