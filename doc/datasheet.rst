@@ -161,7 +161,7 @@ column is empty until the model is characterised.
      - yes / no
    * - Latency from the strike current peak (ns)
      - 1.67 / 3.26
-     - 4.49 / none
+     - 4.69 / none
      - 2.04 / 4.12
      - none / none
      - 1.44 / 2.90
@@ -333,17 +333,24 @@ figures from the CI run, on the extraction.
      - ss
      - ff
    * - Range of searched codes
-     - 0100 to 1001 / 1000 to 1011
-     - 0001 to 1000 / 1001 to 1101
-     - 0100 to 1001 / 0111 to 1010
+     - 0010 to 1001 / 1000 to 1010
+     - 0001 to 1001 / 1001 to 1011
+     - 0011 to 1000 / 0110 to 1010
    * - Samples with a valid code
      - 16 / 16
-     - 16 / 16
+     - 15 / 16
      - 16 / 16
    * - Samples that catch 50 fC within 5 ns
      - 15 / 0
      - 1 / 0
-     - 14 / 0
+     - 13 / 2
+
+An N sample at ss can end defective. Sample 6 at ss, 1.62 V and -40 C holds
+only at code 0001, so the search reports the N-sensor defective. The same
+sample searches to N 0010 at tt and 0011 at ff. The N trim range runs out at
+ss, where the nominal part lands on 0101 with steps of 5.7 to 6.1 mV, and
+leaves no code for the back-off of a sample whose latch sits about four codes
+more sensitive.
 
 7 Corner crossings
 ==================
@@ -487,10 +494,12 @@ in ``signoff/pending`` with its reason.
    * - 50 fC detected, every corner
      - N misses at ss (59 fC), P at every corner (56 to 109 fC)
    * - Latency at most 2 ns
-     - N 4.49 ns at tt, 4.69 ns at ff and none within 5 ns at ss, P none within
+     - N 4.69 ns at tt and ff and none within 5 ns at ss, P none within
        5 ns (schematic 1.44 to 2.04 ns for N and 2.90 to 4.12 ns for P)
+   * - Every mismatch sample gets a valid code
+     - N sample 6 of 16 at ss is reported defective with code 0001
    * - Every mismatch sample detects 50 fC
-     - N 30 of 48 samples, P none
+     - N 29 of 48 samples, P 2 of 48
    * - Model agreement within 20 %
      - the model is not characterised yet
    * - Trip drift at a fixed code (own budget of 4 mV)

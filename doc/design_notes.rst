@@ -147,6 +147,15 @@ are from the schematic unless a note says otherwise.
      - After ``noise`` the current plot is the noise plot, so the level
        taken from the operating point was no longer a vector there.
      - The level is kept in a variable (``set``) before the noise analysis.
+   * - The N latency at tt moved from 4.49 to 4.69 ns in the CI run that
+       followed the bias's new start-up, with the same codes, gate offsets
+       and smallest caught charge.
+     - The detect bench's 50 ns step limit. With steps of at most 2 ns the
+       deck gives 4.688 ns on the previous bias and 4.687 ns on the new one
+       (hand runs of the tt deck with the sign-off start-up file), and the
+       bias nodes do not move during the strike.
+     - None in the bench yet. The documents give 4.69 ns, the figure that
+       both step limits reach on the new bias.
 
 1.3 Bias and injectors
 ----------------------
@@ -207,6 +216,15 @@ are from the schematic unless a note says otherwise.
        drain current stayed steady.
      - Trapezoidal steps left the ammeter's branch current ringing.
      - The startup bench takes Gear steps.
+   * - With the new start-up, sample 6 of the 16 at ss, 1.62 V, -40 C
+       searched to N defective with code 0001 (CI run, extracted), and the
+       mismatch_code_n row failed. The nominal codes did not move.
+     - The start-up's added devices sit ahead of the sensors in the netlist,
+       so the fixed-seed draws of the sensors changed. The new set holds a
+       sample whose N latch sits about four codes more sensitive than the
+       nominal part, and the N trim range has no code left for it at ss.
+     - Not mended here. The row stands in ``signoff/pending`` until the N
+       trim range is widened.
    * - The restart bench's first cut judged each run against its own final
        current, so a bias left at zero current passed. The planted fault
        with XP14's gate on gate_n showed it.
@@ -983,8 +1001,10 @@ decision of section 6, and they stand in ``signoff/pending``.
 The hold bench was also run with the codes of the 16 mismatch samples at tt,
 each sample searching its own code, so that the codes at both ends of the
 window meet the LFSR workload (``make window-hold``, drawn sensors,
-extracted). Every sample held for both sensors, with codes N 0100 to 1001
-and P 1000 to 1011. An earlier run of the same bench on the schematics,
+extracted). Every sample held for both sensors, with codes N 0010 to 1001
+and P 1000 to 1010, in the run made after the bias's new start-up changed
+the fixed-seed draws. Before that change the samples spanned N 0100 to 1001
+and P 1000 to 1011, and every one held too. An earlier run of the same bench on the schematics,
 with the 80 ns reset between codes that the search had then, held in all 16
 samples too, with codes N 0100 to 1001 and P 1000 to 1010.
 

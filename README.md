@@ -46,7 +46,7 @@ The detect bench gives these figures on both netlists.
 |---|---|---|---|---|---|---|
 | Searched code, N / P | 0110 / 1001 | 0110 / 1001 | 0101 / 1010 | 0101 / 1010 | 0110 / 1000 | 0110 / 1001 |
 | 50 fC caught, N / P | yes / yes | yes / no | yes / yes | no / no | yes / yes | yes / no |
-| Latency from strike current peak, N / P (ns) | 1.67 / 3.26 | 4.49 / none | 2.04 / 4.12 | none / none | 1.44 / 2.90 | 4.69 / none |
+| Latency from strike current peak, N / P (ns) | 1.67 / 3.26 | 4.69 / none | 2.04 / 4.12 | none / none | 1.44 / 2.90 | 4.69 / none |
 | Smallest caught charge, N / P (fC) | 25.0 / 39.1 | 46.9 / 81.3 | 26.6 / 42.2 | 59.4 / 109.4 | 28.1 / 37.5 | 45.3 / 56.3 |
 | Well step, N / P (mV/fC) | 0.88 / 0.63 | 0.86 / 0.61 | 0.78 / 0.57 | 0.77 / 0.56 | 1.00 / 0.70 | 0.98 / 0.69 |
 | Sense gate step, N / P (mV/fC) | 0.81 / 0.58 | 0.74 / 0.55 | 0.74 / 0.53 | 0.67 / 0.51 | 0.92 / 0.64 | 0.82 / 0.61 |
@@ -70,9 +70,9 @@ only on the extraction, in the same CI run.
 | Quiescent current, both sensors, bias and injectors (uA) | 4.98 | | | quiescent |
 | Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.16 | 0.26 | 0.24 | keeper |
 | Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | yes / yes | yes / yes | powerup |
-| Mismatch: codes N / P over 16 samples | 0100 to 1001 / 1000 to 1011 | 0001 to 1000 / 1001 to 1101 | 0100 to 1001 / 0111 to 1010 | mismatch |
-| Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 14 / 0 | mismatch |
-| Mismatch: latency range of the caught samples, N (ns) | 3.74 to 4.83 | 4.83 | 3.30 to 4.85 | mismatch |
+| Mismatch: codes N / P over 16 samples | 0010 to 1001 / 1000 to 1010 | 0001 (defective) to 1001 / 1001 to 1011 | 0011 to 1000 / 0110 to 1010 | mismatch |
+| Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 13 / 2 | mismatch |
+| Mismatch: latency range of the caught samples, N (ns) | 3.91 to 4.83 | 4.90 | 3.23 to 4.83 | mismatch |
 
 The drift bench searches at 27 C and 1.80 V with the process models of each
 corner, then loads that code at -40 C and 105 C (1.80 V) and at 1.62 V and
@@ -107,7 +107,8 @@ the schematic's. The trip at a fixed code moves by 7 to 13 mV from -40 to
 14.1 mV (N 0110) and 6.8 mV (P 1001) (`signoff sim signoff/tbics.toml
 thresholds`, tt, extracted). The design notes hold the whole table. The hold
 bench with the codes of the 16 mismatch samples at tt held on both drawn
-sensors in every sample (`make window-hold`, extracted).
+sensors in every sample, with codes N 0010 to 1001 and P 1000 to 1010
+(`make window-hold`, extracted).
 
 ![sense_n](doc/sense_n_layout.png) ![sense_p](doc/sense_p_layout.png)
 
@@ -162,13 +163,14 @@ Every row that is not met, and every part that is not built yet, stands in
 | 50 fC detected with the searched code, every corner, N | not met on the extraction at ss (59 fC) |
 | 50 fC detected with the searched code, every corner, P | not met on the extraction (56 to 109 fC) |
 | Non-detect for 1 us of 50 MHz activity, N and P | met (extracted) |
-| Latency at most 2 ns, N | not met (4.49 / none / 4.69 ns at tt / ss / ff extracted; 2.04 ns at ss on the schematic) |
+| Latency at most 2 ns, N | not met (4.69 / none / 4.69 ns at tt / ss / ff extracted; 2.04 ns at ss on the schematic) |
 | Latency at most 2 ns, P | not met (no flag within 5 ns extracted; 2.90 to 4.12 ns on the schematic) |
 | Code searched at 27 C and 1.80 V holds and catches 50 fC within 5 ns at -40 C, 105 C, 1.62 V and 1.98 V, N | not met on the extraction (3 / 1 / 4 ends at tt / ss / ff, CI run), met on the schematic |
 | The same, P | not met on the extraction (no end at any corner, CI run), met on the schematic |
-| Every mismatch sample gets a valid code, N and P | met (extracted) |
-| Every mismatch sample detects 50 fC, N | not met (30 of 48 samples, extracted) |
-| Every mismatch sample detects 50 fC, P | not met (no sample, extracted) |
+| Every mismatch sample gets a valid code, N | not met: an N sample at ss can end defective; sample 6 of 16 at ss, 1.62 V, -40 C searches to N 0001 and is reported defective, because the N trim range runs out there (extracted, CI run) |
+| Every mismatch sample gets a valid code, P | met (extracted) |
+| Every mismatch sample detects 50 fC, N | not met (29 of 48 samples, extracted) |
+| Every mismatch sample detects 50 fC, P | not met (2 of 48 samples, extracted) |
 | Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic injectors beside the drawn sensors) |
 | Quiescent current at most 5 uA | met (4.98 uA, extracted sensors) |
 | Bias and injector reference start-up from a supply ramp, injector reference phase margin | met (schematic) |
