@@ -106,7 +106,7 @@ crossings: views
 SUPPLY_ENDS := tt_1v62_m40c,tt_1v62_105c,tt_1v98_m40c,tt_1v98_105c,ss_1v98_m40c,ss_1v98_105c,ff_1v62_m40c
 restart-crossings: views
 	signoff sim benches/extended/extended.toml restart restart_search \
-		--corner tt_1v80_27c,ss_1v62_m40c,ff_1v98_105c,$(CROSSINGS),$(SUPPLY_ENDS) -j 7 \
+		--corner $(PLOT_CORNERS),$(CROSSINGS),$(SUPPLY_ENDS) -j 7 \
 		--out $(BUILD)/restart_crossings
 
 # Output noise of the injector reference, outside CI

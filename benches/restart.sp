@@ -12,7 +12,6 @@ Restart bench: bias after a power-down and from its zero-current state
 .param t_edge    = 1u
 .param t_off     = 20u
 .param hold_zero = 0
-.param t_run     = 150u
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -147,6 +147,12 @@ are from the schematic unless a note says otherwise.
      - After ``noise`` the current plot is the noise plot, so the level
        taken from the operating point was no longer a vector there.
      - The level is kept in a variable (``set``) before the noise analysis.
+   * - The restart_search bench's first run ended in errors and printed no
+       row figure.
+     - The fresh codes were kept as vectors, which belong to the plot of
+       the first transient and are not seen from the next one.
+     - They are kept in variables (``set``), as the injector noise bench
+       does.
    * - The N latency at tt moved from 4.49 to 4.69 ns in the CI run that
        followed the bias's new start-up, with the same codes, gate offsets
        and smallest caught charge.
