@@ -22,8 +22,8 @@ xbias    vdd 0 bias_n bias_p bias
 cbias_n  bias_n 0 8f
 cbias_p  bias_p 0 8f
 
-* the least sensitive searched code of the three corners, N 0101 and P 1000
-xn       vdd 0 well_n 0 vdd 0 vdd rst det_n bias_n sense_n
+* the least sensitive searched code of the three corners, 1000 for both
+xn       vdd 0 well_n vdd 0 0 0 rst det_n bias_n sense_n
 xp       vdd 0 well_p vdd 0 0 0 rst det_p bias_p sense_p
 cdet_n   det_n 0 22f
 cdet_p   det_p 0 22f

@@ -146,12 +146,12 @@ column is empty until the model is characterised.
      - ff schematic
      - ff extracted
    * - Searched code
-     - 0110 / 1001
-     - 0110 / 1001
-     - 0101 / 1010
-     - 0101 / 1010
-     - 0110 / 1000
-     - 0110 / 1001
+     - 1001 / 1001
+     - 1001 / 1001
+     - 1000 / 1010
+     - 1000 / 1010
+     - 1001 / 1000
+     - 1001 / 1001
    * - 50 fC caught
      - yes / yes
      - yes / no
@@ -160,18 +160,18 @@ column is empty until the model is characterised.
      - yes / yes
      - yes / no
    * - Latency from the strike current peak (ns)
-     - 1.67 / 3.26
-     - 4.69 / none
-     - 2.04 / 4.12
+     - 1.68 / 3.28
+     - 4.74 / none
+     - 2.05 / 4.12
      - none / none
-     - 1.44 / 2.90
-     - 4.69 / none
+     - 1.44 / 2.89
+     - 4.50 / none
    * - Smallest caught charge (fC)
      - 25.0 / 39.1
      - 46.9 / 81.3
-     - 26.6 / 42.2
+     - 26.6 / 43.8
      - 59.4 / 109.4
-     - 28.1 / 37.5
+     - 28.1 / 35.9
      - 45.3 / 56.3
    * - Well step (mV/fC)
      - 0.88 / 0.63
@@ -208,9 +208,9 @@ below, on the extraction.
      - yes / yes
      - hold
    * - Node A's largest move toward its trip in that time, N / P (mV)
-     - 13.6 / 11.0
-     - 12.9 / 11.1
-     - 11.4 / 12.9
+     - 13.4 / 11.0
+     - 12.5 / 11.1
+     - 11.3 / 12.9
      - hold
    * - Effective p-well / n-well capacitance (pF)
      - 1.08 / 1.50
@@ -238,7 +238,7 @@ below, on the extraction.
      - no / yes
      - inject
    * - Quiescent current, test mode off (uA)
-     - 4.98
+     - 4.99
      -
      -
      - quiescent
@@ -247,7 +247,7 @@ The injected charge comes from the schematic injectors.
 
 The smallest caught charge at each corner and the waveforms of a 50 fC
 strike at tt come from ``make datasheet-plots`` on the extraction, with the
-searched codes (N 0110, P 1001 at tt). The P-sensor's node A is still
+searched codes (N 1001, P 1001 at tt). The P-sensor's node A is still
 rising 6 ns after the strike.
 
 .. image:: qmin_corners.png
@@ -264,7 +264,9 @@ bench, on the schematic before the sensors were drawn (``make thresholds``)
 and on the extraction of the drawn sensors (``make datasheet-plots``), each
 at the corner's own temperature. The table gives the step between adjacent
 codes from 0100 to 1101. The design notes (section 2) hold the schematic's
-trip at every code, and the curves below the extracted one.
+trip at every code, taken before the N-sensor's reference diode gained the
+source chain that lifts every N trip by three steps, and the curves below
+hold the extracted one of the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -279,18 +281,22 @@ trip at every code, and the curves below the extracted one.
      - 5.8 to 6.6 / 4.6 to 5.4
      - 7.8 to 14.9 / 8.3 to 12.5
    * - Extracted
-     - 7.6 to 8.6 / 4.9 to 13.1
-     - 5.7 to 6.1 / 2.1 to 13.0
-     - 8.3 to 16.0 / 8.0 to 14.4
+     - 7.6 to 12.4 / 4.9 to 13.4
+     - 5.7 to 6.1 / 4.1 to 13.4
+     - 8.8 to 18.0 / 7.3 to 14.4
 
 .. image:: trip_code_n.png
 .. image:: trip_code_p.png
 
 The P array's binary weights part at two codes, 12.5 mV from 0111 to 0110
-and 3.8 mV from 0101 to 0100 at tt. The trip at a fixed code moves by 7 to
-13 mV from -40 to 105 C on the schematic, and by 14.1 mV (N at 0110) and
-6.8 mV (P at 1001) on the drawn sensors (thresholds bench at tt, extracted),
-because the step follows the bias block's PTAT current.
+and 3.8 mV from 0101 to 0100 at tt. On the extracted N-sensor every step in
+the table lies within 7.6 to 7.9 mV at tt and 8.8 to 11.3 mV at ff except
+one at each corner, 12.4 mV from 0101 to 0100 at tt and 18.0 mV from 1001 to
+1000 at ff. The bench ramps the well, and these two readings were not traced
+further. The trip at a fixed code moves by 7 to 13 mV from -40 to 105 C on
+the schematic, and by 14.4 mV (N at 1001) and 6.8 mV (P at 1001) on the
+drawn sensors (thresholds bench at tt, extracted), because the step follows
+the bias block's PTAT current.
 
 A part is trimmed once at 27 C and 1.80 V and keeps that code. The drift
 bench searches there with each corner's process models, then loads the code
@@ -333,24 +339,27 @@ figures from the CI run, on the extraction.
      - ss
      - ff
    * - Range of searched codes
-     - 0010 to 1001 / 1000 to 1010
-     - 0001 to 1001 / 1001 to 1011
-     - 0011 to 1000 / 0110 to 1010
+     - 0110 to 1011 / 1001 to 1010
+     - 0011 to 1011 / 1001 to 1011
+     - 0111 to 1011 / 1000 to 1001
    * - Samples with a valid code
      - 16 / 16
-     - 15 / 16
+     - 16 / 16
      - 16 / 16
    * - Samples that catch 50 fC within 5 ns
-     - 15 / 0
-     - 1 / 0
-     - 13 / 2
+     - 16 / 0
+     - 2 / 0
+     - 15 / 2
 
-An N sample at ss can end defective. Sample 6 at ss, 1.62 V and -40 C holds
-only at code 0001, so the search reports the N-sensor defective. The same
-sample searches to N 0010 at tt and 0011 at ff. The N trim range runs out at
-ss, where the nominal part lands on 0101 with steps of 5.7 to 6.1 mV, and
-leaves no code for the back-off of a sample whose latch sits about four codes
-more sensitive.
+The row ``mismatch_code_n_ss`` of the same run draws 48 samples at ss, 1.62
+V and -40 C, the first 16 being those of the table, and every one gets a
+valid N code, from 0011 to 1100 with a standard deviation of 2.06 codes. The
+N-sensor's reference diode sits on a poly chain that lifts its trip by three
+trim steps, so the nominal search lands on 1000 to 1010 at tt, ss, ff and 16
+crossings of supply, temperature and process (restart_search bench, ``make
+restart-crossings``). At least seven codes stay below the nominal landing
+for a sample and its back-off, about 41 mV at -40 C, and at least four above
+it.
 
 7 Corner crossings
 ==================
@@ -373,23 +382,23 @@ started at every crossing and the injected charge stayed within 32.8 to
    * - ss, 1.62 V, 105 C
      - no / no
      - none / none
-     - 109.4 / 137.5
+     - 112.5 / 137.5
    * - ff, 1.98 V, -40 C
      - yes / yes
-     - 2.90 / 4.66
+     - 2.92 / 4.66
      - 32.8 / 46.9
    * - ff, 1.62 V, 105 C
      - yes / no
-     - 4.53 / none
+     - 4.59 / none
      - 45.3 / 68.8
    * - sf, 1.80 V, -40 C
      - yes / no
-     - 2.96 / none
-     - 31.3 / 75.0
+     - 3.34 / none
+     - 37.5 / 75.0
    * - sf, 1.80 V, 105 C
      - yes / no
-     - 3.92 / none
-     - 42.2 / 81.3
+     - 4.08 / none
+     - 43.8 / 81.3
    * - fs, 1.80 V, -40 C
      - yes / no
      - 4.66 / none
@@ -397,15 +406,15 @@ started at every crossing and the injected charge stayed within 32.8 to
    * - fs, 1.80 V, 105 C
      - no / no
      - none / none
-     - 84.4 / 78.1
+     - 87.5 / 78.1
    * - ss, 1.62 V, -40 C, passives low
      - yes / no
-     - 4.62 / none
+     - 4.66 / none
      - 46.9 / 93.8
    * - ff, 1.98 V, 105 C, passives high
      - no / no
      - none / none
-     - 59.4 / 62.5
+     - 56.3 / 62.5
 
 The P keeper leaves its sense gate 1.13 to 2.69 mV off its replica at 105 C
 on the ss, sf, fs and passives-high crossings, against 1 mV. The design
@@ -461,16 +470,16 @@ The drawn cells are listed below, from ``signoff run signoff/sense.toml``.
      - Area (um2)
      - DRC, LVS
    * - sense_n
-     - 51.8 x 67.1
-     - 3502
+     - 51.8 x 80.7
+     - 4209
      - clean, match
    * - sense_p
      - 86.9 x 68.1
      - 5960
      - clean, match
 
-The pair takes 9462 um2 against the goal of 1200 um2. Its poly resistors and
-MIM capacitors alone cover about 1400 um2.
+The pair takes 10170 um2 against the goal of 1200 um2. Its poly resistors and
+MIM capacitors alone cover about 1800 um2.
 
 .. image:: sense_n_layout.png
 .. image:: sense_p_layout.png
@@ -494,21 +503,19 @@ in ``signoff/pending`` with its reason.
    * - 50 fC detected, every corner
      - N misses at ss (59 fC), P at every corner (56 to 109 fC)
    * - Latency at most 2 ns
-     - N 4.69 ns at tt and ff and none within 5 ns at ss, P none within
-       5 ns (schematic 1.44 to 2.04 ns for N and 2.90 to 4.12 ns for P)
-   * - Every mismatch sample gets a valid code
-     - N sample 6 of 16 at ss is reported defective with code 0001
+     - N 4.74 ns at tt, 4.50 ns at ff and none within 5 ns at ss, P none within
+       5 ns (schematic 1.44 to 2.05 ns for N and 2.89 to 4.12 ns for P)
    * - Every mismatch sample detects 50 fC
-     - N 29 of 48 samples, P 2 of 48
+     - N 33 of 48 samples, P 2 of 48
    * - Model agreement within 20 %
      - the model is not characterised yet
    * - Trip drift at a fixed code (own budget of 4 mV)
      - 7 to 13 mV from -40 to 105 C
    * - Code searched at 27 C catches 50 fC at -40 C, 105 C, 1.62 V and 1.98 V
      - N at 3 / 1 / 4 of the four ends at tt / ss / ff, P at none, with
-       flags 5.0 to 10.1 ns after the strike (met on the schematic)
+       flags 5.0 to 15.7 ns after the strike (met on the schematic)
    * - Pair area (own goal of 1200 um2)
-     - 9462 um2
+     - 10170 um2
 
 The latch resets must be released with a fast edge. A release spread over
 100 ns turned the P latch over at ff, 1.98 V and 105 C (clamp bench, while

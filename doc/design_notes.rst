@@ -424,6 +424,13 @@ run, so the figure is an estimate of the level's part only.
        nodes also carried several times their devices' capacitance.
      - Shielded and regrouped wiring, and a longer reset between codes
        (section 6). The extracted latches stay slower than the schematic's.
+   * - At ss, 1.62 V and -40 C the search ended a mismatch sample's
+       N-sensor defective (CI run, extracted).
+     - The nominal part landed four codes above 0001, where the PTAT step
+       is 5.7 to 6.1 mV, so no code was left for a sample about four codes
+       more sensitive.
+     - A poly chain in the source of the reference diode moves every N
+       landing three codes toward 1111 (section 7).
 
 1.5 Trim search
 ---------------
@@ -474,6 +481,11 @@ the figures to read. At 27 C the N step is 7.4 to 8.4 mV from 1101 down to
 units part. Both sensors cross zero near the middle of the range. The drift at a fixed code is 7 to 13 mV from -40 to
 105 C, against the 4 mV budget, because the step follows the bias block's
 PTAT current.
+
+Both tables of this section were taken before the N-sensor's reference
+diode gained its source chain (section 7). Since then each N code has the
+trip that the tables give for the code three steps less sensitive, and the
+P-sensor is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -914,7 +926,9 @@ cause as the latency rows.
 
 The same four benches were run again at the nine crossings with the drawn
 sensors, extracted as in the CI run (``make crossings``, the bias block and
-the injectors as schematics). The table gives the detect and keeper figures.
+the injectors as schematics). The table gives the detect and keeper figures
+of the present circuit, whose N reference diode sits on the source chain of
+section 7.
 
 .. list-table::
    :header-rows: 1
@@ -928,73 +942,74 @@ the injectors as schematics). The table gives the detect and keeper figures.
      - Caught after 150 fC N / P
      - Keeper N / P (mV)
    * - ss, 1.62 V, 105 C
-     - 0110 / 1001
+     - 1001 / 1001
      - no / no
      - none / none
-     - 109.4 / 137.5
+     - 112.5 / 137.5
      - no / no
      - 0.21 / 2.69
    * - ff, 1.98 V, -40 C
-     - 0101 / 1001
+     - 1000 / 1001
      - yes / yes
-     - 2.90 / 4.66
+     - 2.92 / 4.66
      - 32.8 / 46.9
      - yes / yes
      - 0.00 / 0.01
    * - ff, 1.62 V, 105 C
-     - 0110 / 1001
+     - 1001 / 1001
      - yes / no
-     - 4.53 / none
+     - 4.59 / none
      - 45.3 / 68.8
-     - yes / no
+     - no / no
      - 0.02 / 0.18
    * - sf, 1.80 V, -40 C
-     - 0110 / 1001
+     - 1000 / 1001
      - yes / no
-     - 2.96 / none
-     - 31.3 / 75.0
+     - 3.34 / none
+     - 37.5 / 75.0
      - yes / no
      - 0.00 / 0.02
    * - sf, 1.80 V, 105 C
-     - 0111 / 1001
+     - 1010 / 1001
      - yes / no
-     - 3.92 / none
-     - 42.2 / 81.3
+     - 4.08 / none
+     - 43.8 / 81.3
      - yes / no
      - 0.02 / 1.13
    * - fs, 1.80 V, -40 C
-     - 0101 / 1001
+     - 1000 / 1001
      - yes / no
      - 4.66 / none
      - 48.4 / 78.1
      - no / no
      - 0.18 / 0.01
    * - fs, 1.80 V, 105 C
-     - 0101 / 1001
+     - 1000 / 1001
      - no / no
      - none / none
-     - 84.4 / 78.1
+     - 87.5 / 78.1
      - no / no
      - 0.10 / 1.28
    * - ss, 1.62 V, -40 C, passives low
-     - 0101 / 1010
+     - 1000 / 1010
      - yes / no
-     - 4.62 / none
+     - 4.66 / none
      - 46.9 / 93.8
-     - yes / no
+     - no / no
      - 0.01 / 0.00
    * - ff, 1.98 V, 105 C, passives high
-     - 0110 / 1001
+     - 1001 / 1001
      - no / no
      - none / none
-     - 59.4 / 62.5
+     - 56.3 / 62.5
      - no / no
-     - 0.07 / 1.35
+     - 0.07 / 1.36
 
 The bias started at every crossing, and the injected charge stayed within
 32.8 to 46.9 fC at both supply ends (N 32.8 to 45.7 fC, P 33.7 to 46.9 fC),
-as on the schematic. The drawn sensors search to the same codes as the
-schematic within one step. Their slow decision (section 6) now fails more
+as on the schematic. The drawn P-sensor searches to the schematic's code
+within one step, and the drawn N-sensor to three codes above it within one
+step, because of the source chain. Their slow decision (section 6) now fails more
 crossings than the schematic did. The drawn N-sensor misses 50 fC within
 5 ns at ss 1.62 V 105 C, fs 105 C and ff 1.98 V 105 C with high passives,
 and the drawn P-sensor catches it only at ff 1.98 V -40 C (4.66 ns). The P
@@ -1007,10 +1022,11 @@ decision of section 6, and they stand in ``signoff/pending``.
 The hold bench was also run with the codes of the 16 mismatch samples at tt,
 each sample searching its own code, so that the codes at both ends of the
 window meet the LFSR workload (``make window-hold``, drawn sensors,
-extracted). Every sample held for both sensors, with codes N 0010 to 1001
-and P 1000 to 1010, in the run made after the bias's new start-up changed
-the fixed-seed draws. Before that change the samples spanned N 0100 to 1001
-and P 1000 to 1011, and every one held too. An earlier run of the same bench on the schematics,
+extracted). Every sample held for both sensors, with codes N 0110 to 1011
+and P 1001 to 1010, in the run made after the N reference diode gained its
+source chain (section 7). The runs before it, with the bias's earlier and
+present start-ups, spanned N 0100 to 1001 and N 0010 to 1001, and every
+sample held in them too. An earlier run of the same bench on the schematics,
 with the 80 ns reset between codes that the search had then, held in all 16
 samples too, with codes N 0100 to 1001 and P 1000 to 1010.
 
@@ -1021,7 +1037,8 @@ Node A of each sensor is held by a follower whose gate hangs from an
 open-loop replica, so the loop that can ring is node A with the follower
 and the latch's own positive feedback below its trip. The clamp bench steps
 each well by 3 mV toward the trip and back after 1 us, with the least
-sensitive searched code of the three corners (N 0101, P 1000), and prints
+sensitive searched code of the three corners (N 0101, P 1000, where N 0101
+is now N 1000 with the same trip, section 7), and prints
 node A's overshoot beyond its level 10 ns after each edge. A two-pole loop
 with 45 degrees of phase margin overshoots by 23 %, which is the row's
 limit. Node A moved once and relaxed without ringing in the waveforms read
@@ -1268,9 +1285,11 @@ whose turnover sits closer to node A's idle level, and place the devices of
 node A and B as one compact group. The rows stand in ``signoff/pending``
 with their extracted figures.
 
-The pair takes 9462 um2 (N 3502 um2, P 5960 um2) against the goal of
-1200 um2. Its poly resistors and MIM capacitors alone cover about 1400 um2,
-so the goal needs a circuit with less passive area as well.
+The pair took 9462 um2 (N 3502 um2, P 5960 um2) in this cut, against the
+goal of 1200 um2, and 10170 um2 once the N-sensor gained its source chain
+(section 7). Its poly resistors and MIM capacitors alone cover about
+1400 um2, and 1800 um2 with the chain, so the goal needs a circuit with less
+passive area as well.
 
 6.5 Latch topologies tried on the schematic
 -------------------------------------------
@@ -1396,3 +1415,137 @@ up to 150 fC. At ss neither variant found an operating point at the start of
 the transient. The waveforms of these runs were not examined, so the cause
 of the tt landing and of the missing ss operating point is not known. Neither
 variant was kept, and the rows stay in ``signoff/pending``.
+
+7 Trim range
+============
+
+The N-sensor's trim range ran out at ss, 1.62 V and -40 C. In the CI run
+before this change, sample 6 of the 16 mismatch samples at ss set its latch
+at every code from 1111 down to 0010 and held only at 0001, so the search
+reported the sensor defective. The row ``mismatch_code_n_ss`` (48 fixed
+seeds at ss, ``signoff sim``, extracted) was added to show it and gave the
+same sample, with sample 43 one code from defective. The nominal part
+searched to 0101 there. The step at ss and -40 C is 5.7 to 6.1 mV, against
+7.6 to 8.6 mV at tt, because it follows the bias block's PTAT current, and
+the 48 samples spread over 0001 to 1001 with a standard deviation of 1.69
+codes. A sample about four codes more sensitive than the nominal part
+therefore kept no code below its own for the back-off. The crossings of
+section 4 put the nominal N code between 0100 and 0111, so fs at -40 C had
+as little room as ss.
+
+The reference diode's source now sits on a chain of three 153 um segments
+of the trim resistor's poly, which carries the diode's four mirror units.
+The chain lifts the diode's source by three unit steps at every corner,
+because the diode units and the trim units come from one mirror and the
+segments track the trim resistor. Every N code then has the trip that the
+code three steps less sensitive had before, and the nominal search lands
+three codes further from 0001. The chain draws no current. It takes a
+second resistor row, which makes sense_n 4209 um2 instead of 3502 um2.
+
+Shifting the trip by a ratio of devices was tried first, on operating
+points of the schematic with the latch in reset (hand runs). The mirror
+output at every code was compared with the circuit before the change, and
+the table gives the shift of every trip in codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Change (hand runs, schematic)
+     - tt (codes)
+     - ss (codes)
+     - ff (codes)
+   * - Reference device as large as the diode, three units each
+     - 4.3
+     - 4.6
+     - 4.2
+   * - Mirror diode stack of six units, gain 12
+     - 2.6
+     - 2.8
+     - 2.5
+   * - Reference device of three by two units
+     - 2.6
+     - 2.7
+     - 2.5
+   * - Source chain of three 150 um segments
+     - 2.98
+     - 2.97
+     - 2.99
+
+A shift that is not a whole number of codes moves the trip at each landing
+by part of a step, up at some corners and down at others. The quiescent
+current at tt (4.98 uA against 5 uA) and the 50 fC catch at tt and 27 C
+(46.9 fC smallest caught) and at tt and 105 C (50.0 fC) were each within a
+fraction of a step of their limits, so only the chain was taken to the
+drawn sensor. Three quarters of the trim resistor fall 0.7 % short of three
+steps, because the trim units run at a larger drain voltage than the diode
+units and carry a little more current. The length of the segments was then
+set by the detect bench on the drawn sensor (``signoff sim`` at tt, ss and
+ff, each at its own temperature and at 105 C, extracted). The table gives
+the N code searched at tt and 105 C and the smallest caught charges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Segment length
+     - Code at tt, 105 C
+     - Smallest caught at tt / tt, 105 C / ff (fC)
+     - ff latency (ns)
+   * - Before the change
+     - 0111
+     - 46.9 / 50.0 / 45.3
+     - 4.69
+   * - 150 um
+     - 1001
+     - 46.9 / 62.5 / 45.3
+     - 4.67
+   * - 152 um
+     - 1001
+     - 46.9 / 65.6 / 46.9
+     - 4.71
+   * - 155 um
+     - 1010
+     - 48.4 / 53.1 / 46.9
+     - 4.87
+   * - 153 um
+     - 1010
+     - 46.9 / 50.0 / 45.3
+     - 4.50
+
+At tt and 105 C the hold threshold of the search sits within a few
+hundredths of a step of the boundary between two codes, so a chain 0.7 %
+shorter lands one code less sensitive there, and one 1.3 % longer keeps the
+code but loses 3 fC. At 153 um every N figure of the detect bench at
+tt, ss and ff, at their own temperatures and at 105 C, equals that before
+the change within one step of the charge bisection (1.6 to 3.1 fC), except
+the latency, which is 4.74 ns at tt (4.69 before) and 4.50 ns at ff (4.69).
+With steps of at most 2 ns the tt deck gives 4.72 ns, against 4.69 ns
+before (hand runs).
+The N codes are 1001 at tt and ff and 1000 at ss.
+
+The signoff run of the final circuit (``signoff run signoff/tbics.toml``,
+extracted) gave every mismatch sample a valid code. The N codes spread over
+0110 to 1011 at tt, 0011 to 1011 at ss and 0111 to 1011 at ff over 16
+samples, and over 0011 to 1100 with a standard deviation of 2.06 codes over
+the 48 samples at ss. The fixed-seed draws changed with the layout, so
+these are other samples than those of the fault. The quiescent current is
+4.99 uA (4.986 uA). The restart benches at tt, ss, ff and 16 crossings
+(``make restart-crossings``, schematic bias with the drawn sensors) give
+nominal N codes of 1000 to 1010, 1000 or 1001 at -40 C and up to 1010 at
+105 C. That leaves at least seven codes below the nominal landing for a
+sample and its back-off, about 41 mV at -40 C or 3.4 standard deviations of
+the 48 samples at ss, and at least four codes above it, about 40 mV at
+105 C.
+
+In ``make crossings`` the drawn N-sensor searched three codes above its
+earlier code at eight of the nine crossings. At sf, 1.80 V and -40 C it
+searched to 1000, not 1001, and its smallest caught charge rose from 31.3
+to 37.5 fC. Code 1010 holds there when loaded, but the search released the
+latch at 1010 with node A at 0.56 V, still rising from the flag at 1011
+(waveform of a hand run of the same deck), so the 320 ns reset between
+codes decides that landing rather than the trip. The N-sensor no longer
+catches the second 50 fC strike after 150 fC and a prompt clear at ff,
+1.62 V, 105 C and at ss, 1.62 V, -40 C with low passives, where its first
+catch comes 4.59 and 4.66 ns after the strike, close to the 5 ns window of
+the slow decision of section 6.

@@ -216,7 +216,7 @@ The findings, their severity, the fix and the covering run are listed below.
      - 4.81 uA at tt with the nominal codes, and about 5.2 uA with one code less sensitive on each sensor, against 5 uA.
      - major
      - Halve the unit currents with twice the ladder resistance, a reference mirror of 16, and report the current at the searched code. Not made yet.
-     - ``quiescent`` bench (4.97 uA at its code); the case at other codes is listed in ``signoff/pending`` (topology-findings).
+     - ``quiescent`` bench (4.99 uA at its code); the case at other codes is listed in ``signoff/pending`` (topology-findings).
    * - T3
      - The eight-finger B pull-up stops a hand-run P deck without the sign-off start-up file at tt, and the kit bins a multi-finger instance on its total width, so schematic and extraction may bin differently.
      - major
@@ -262,3 +262,8 @@ The findings, their severity, the fix and the covering run are listed below.
      - serious
      - Kick device sourced at VSS, and a native-device DC start.
      - ``restart`` and ``restart_search`` benches.
+   * - S2
+     - At ss and -40 C one mismatch sample had no valid N code. The nominal part landed four codes above 0001.
+     - serious
+     - A poly chain in the reference diode's source moves every N landing three codes up.
+     - ``mismatch_code_n_ss``, 48 samples.

@@ -565,8 +565,8 @@ set right_ring 50.65
 
 # Sense units (S), replica stack (V) and reference units (M, T) interleave
 # symmetrically about the centre; the stack runs in order along the row.
-# Skipped track numbers keep VQ, VR and SR clear of their neighbours.
-set match_down {VSS 0 RS1 1 RS2 1 RS3 1 RS4 1 RS5 1 RS6 1 RS7 1 DS 2 RM 3 VQ 5 SR 7}
+# Skipped track numbers keep VQ, VR and ST clear of their neighbours.
+set match_down {VSS 0 RS1 1 RS2 1 RS3 1 RS4 1 RS5 1 RS6 1 RS7 1 DS 2 RM 3 VQ 5 ST 7}
 set match_up   {VB 0 G 1 VR 3}
 sense_n_row match $rows_x [sense_n_above 0.5 $match_down] {
     {xdm0  nfet_01v8 1 0.5 1 VSS VSS VSS {dummy 1}}
@@ -574,7 +574,7 @@ sense_n_row match $rows_x [sense_n_above 0.5 $match_down] {
     {xms0  nfet_01v8 1 0.5 1 DS  G   VSS {}}
     {xmvb1 nfet_01v8 1 0.5 1 RS1 VB  RS2 {}}
     {xmr0  nfet_01v8 1 0.5 1 VQ  VR  RM  {}}
-    {xmtr0 nfet_01v8 1 0.5 1 VR  VR  SR  {tie 1 nod 1}}
+    {xmtr0 nfet_01v8 1 0.5 1 VR  VR  ST  {tie 1 nod 1}}
     {xmr2  nfet_01v8 1 0.5 1 RM  VR  VSS {}}
     {xmvb2 nfet_01v8 1 0.5 1 RS2 VB  RS3 {}}
     {xms1  nfet_01v8 1 0.5 1 DS  G   VSS {}}
@@ -583,7 +583,7 @@ sense_n_row match $rows_x [sense_n_above 0.5 $match_down] {
     {xms2  nfet_01v8 1 0.5 1 DS  G   VSS {}}
     {xmvb5 nfet_01v8 1 0.5 1 RS5 VB  RS6 {}}
     {xmr3  nfet_01v8 1 0.5 1 RM  VR  VSS {}}
-    {xmtr1 nfet_01v8 1 0.5 1 VR  VR  SR  {tie 1 nod 1}}
+    {xmtr1 nfet_01v8 1 0.5 1 VR  VR  ST  {tie 1 nod 1}}
     {xmr1  nfet_01v8 1 0.5 1 VQ  VR  RM  {}}
     {xmvb6 nfet_01v8 1 0.5 1 RS6 VB  RS7 {}}
     {xms3  nfet_01v8 1 0.5 1 DS  G   VSS {}}
@@ -742,7 +742,7 @@ set nwell_y2 [expr {$units_y + 4.835 + 0.5}]
 # ---------------------------------------------------------------------------
 
 # Segment lengths are set so that the extracted snake lengths equal the
-# schematic's 150 um and 59.5 um (the bends count short).
+# schematic's 150 um, 153 um and 59.5 um (the bends count short).
 set res_down {SR 0 RT1 0 RT2 0 RT3 0 WELL 0 VSS 1 VB 2}
 set res_y [sense_n_above [expr {$nwell_y2 + 0.6}] $res_down]
 sense_n_resistors res $rows_x $res_y {
@@ -753,6 +753,20 @@ sense_n_resistors res $rows_x $res_y {
     {xrtie 6  10.50 VSS  WELL}
 }
 sense_n_channel res_d res down $res_down
+
+# The source chain of the reference diode stands right over xrt1 to xrt3.
+# Its poly starts 0.62 um above theirs, close enough for the rpm and psdm of
+# the two rows to merge. Rows that keep them apart would need 0.84 um of rpm
+# spacing. The row is not centred over the xrt snakes, because its SR end
+# would then come within a micron of the WELL plate of xcc.
+set source_down {ST 0 RD1 0 RD2 0 SR 1}
+set source_y [expr {[lindex [dict get $row_info res] 3] - 1.0 + 0.62}]
+sense_n_resistors source $rows_x $source_y {
+    {xrd1  12 12.98  ST   RD1}
+    {xrd2  12 12.98  RD1  RD2}
+    {xrd3  12 12.98  RD2  SR}
+}
+sense_n_channel source_d source down $source_down
 
 # ---------------------------------------------------------------------------
 # Stubs
@@ -765,6 +779,7 @@ foreach {channel row side} {
     latch_ng latch_n down   latch_m  latch_n up
     latch_m  latch_p down   latch_pg latch_p up
     units_d  units   down   res_d    res     down
+    source_d source  down
 } {
     sense_n_connect $channel $row $side
 }
@@ -811,7 +826,9 @@ sense_n_drop $vss_x [expr {$cap_vb_y - 3.5}] $pad_y
 sense_n_column   G      59 {bias_d match_u} [list $pad_y]
 sense_n_column   VB     61 {bias_d match_u res_d}
 sense_n_column   VB     35 {res_d} [list $pad_y]
-sense_n_column   SR     -5 {match_d switch_s res_d}
+# ST takes the slot over the substrate ring, where SR is its only neighbour.
+sense_n_column   ST     -6 {match_d source_d}
+sense_n_column   SR     -5 {switch_s res_d source_d}
 sense_n_column   VR     -3 {match_u units_d}
 sense_n_column   VC     -1 {bias_u units_d}
 sense_n_column   VCAS    0 {latch_ng bias_u units_d}
@@ -886,7 +903,7 @@ sense_n_check_stubs
 # ---------------------------------------------------------------------------
 
 set cell_w [expr {$right_ring + 1.1}]
-set cell_h [expr {[lindex [dict get $row_info res] 3] + 0.8}]
+set cell_h [expr {[lindex [dict get $row_info source] 3] + 0.8}]
 
 # latch well
 sense_n_rect nwell 1.0 $nwell_y1 [expr {$right_ring + 0.3}] $nwell1_y2

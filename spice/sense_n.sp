@@ -72,8 +72,8 @@ xmpt1   VR VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.14
 xmpt2   VR VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpt3   VR VP VDD VDD         sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2 sense units in parallel
-xmtr0   VR VR SR VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtr1   VR VR SR VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr0   VR VR ST VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr1   VR VR ST VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two by two sense units, a quarter of the sense device
 xmr0    VQ VR RM VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr1    VQ VR RM VSS          sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,6 +90,14 @@ xrt1    SR RT1 VSS             sky130_fd_pr__res_high_po w=0.35 l=150
 xrt2    RT1 RT2 VSS            sky130_fd_pr__res_high_po w=0.35 l=150
 xrt3    RT2 RT3 VSS            sky130_fd_pr__res_high_po w=0.35 l=150
 xrt4    RT3 VSS VSS            sky130_fd_pr__res_high_po w=0.35 l=150
+* The diode's 4 units lift its own source by three unit steps, so that the nominal search
+* lands near 1001 and a mismatch sample keeps codes on both sides. The chain is 2 % over
+* three quarters of the trim resistor. The trim units carry 0.7 % more current at their
+* larger drain voltage, and the rest was set by searches on the drawn sensor, whose landing
+* at tt and 105 C lies within a few hundredths of a step of a code boundary.
+xrd1    ST RD1 VSS             sky130_fd_pr__res_high_po w=0.35 l=153
+xrd2    RD1 RD2 VSS            sky130_fd_pr__res_high_po w=0.35 l=153
+xrd3    RD2 SR VSS             sky130_fd_pr__res_high_po w=0.35 l=153
 
 * A unit is steered into SR while its bit is low, so code 1111 has none and is the most sensitive.
 * Units run all the time, because a unit that is switched off falls into triode and its channel

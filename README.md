@@ -44,10 +44,10 @@ The detect bench gives these figures on both netlists.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| Searched code, N / P | 0110 / 1001 | 0110 / 1001 | 0101 / 1010 | 0101 / 1010 | 0110 / 1000 | 0110 / 1001 |
+| Searched code, N / P | 1001 / 1001 | 1001 / 1001 | 1000 / 1010 | 1000 / 1010 | 1001 / 1000 | 1001 / 1001 |
 | 50 fC caught, N / P | yes / yes | yes / no | yes / yes | no / no | yes / yes | yes / no |
-| Latency from strike current peak, N / P (ns) | 1.67 / 3.26 | 4.69 / none | 2.04 / 4.12 | none / none | 1.44 / 2.90 | 4.69 / none |
-| Smallest caught charge, N / P (fC) | 25.0 / 39.1 | 46.9 / 81.3 | 26.6 / 42.2 | 59.4 / 109.4 | 28.1 / 37.5 | 45.3 / 56.3 |
+| Latency from strike current peak, N / P (ns) | 1.68 / 3.28 | 4.74 / none | 2.05 / 4.12 | none / none | 1.44 / 2.89 | 4.50 / none |
+| Smallest caught charge, N / P (fC) | 25.0 / 39.1 | 46.9 / 81.3 | 26.6 / 43.8 | 59.4 / 109.4 | 28.1 / 35.9 | 45.3 / 56.3 |
 | Well step, N / P (mV/fC) | 0.88 / 0.63 | 0.86 / 0.61 | 0.78 / 0.57 | 0.77 / 0.56 | 1.00 / 0.70 | 0.98 / 0.69 |
 | Sense gate step, N / P (mV/fC) | 0.81 / 0.58 | 0.74 / 0.55 | 0.74 / 0.53 | 0.67 / 0.51 | 0.92 / 0.64 | 0.82 / 0.61 |
 | 50 fC caught after 150 fC and a prompt clear, N / P | yes / yes | yes / no | yes / yes | no / no | yes / yes | yes / no |
@@ -60,19 +60,20 @@ only on the extraction, in the same CI run.
 | No false flag under 1 us of LFSR workload, N / P | yes / yes | yes / yes | yes / yes | hold |
 | Well step at the clock edges toward detect, N / P (mV) | 19.9 / 30.1 | 20.5 / 29.3 | 20.6 / 30.2 | hold |
 | Longest excursion beyond 10 mV, N / P (ns) | 0.07 / 0.13 | 0.11 / 0.16 | 0.07 / 0.24 | hold |
-| Node A's largest move toward its trip, N / P (mV) | 13.6 / 11.0 | 12.9 / 11.1 | 11.4 / 12.9 | hold |
+| Node A's largest move toward its trip, N / P (mV) | 13.4 / 11.0 | 12.5 / 11.1 | 11.3 / 12.9 | hold |
 | Effective p-well / n-well capacitance, all-transistor block (pF) | 1.08 / 1.50 | 1.21 / 1.64 | 0.95 / 1.34 | calibrate |
 | Idle fixture against it, p-well / n-well (%) | +0.9 / +2.0 | +1.3 / +2.3 | +0.2 / +1.2 | calibrate |
 | Injected test charge at 1.62 / 1.98 V, N (fC) | 39.2 / 39.4 | 45.4 / 45.6 | 32.8 / 33.2 | inject |
 | Injected test charge at 1.62 / 1.98 V, P (fC) | 40.2 / 40.3 | 46.5 / 46.7 | 33.7 / 33.9 | inject |
 | Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, N | yes / yes | yes / yes | yes / no | inject |
 | Trimmed sensor flags on its own test charge at 1.62 / 1.98 V, P | yes / yes | yes / yes | no / yes | inject |
-| Quiescent current, both sensors, bias and injectors (uA) | 4.98 | | | quiescent |
+| Quiescent current, both sensors, bias and injectors (uA) | 4.99 | | | quiescent |
 | Sense gate off its replica 10 us after a 30 mV well step, worst (mV) | 0.16 | 0.26 | 0.24 | keeper |
 | Search asked for 2 us after the supply ramp gives the settled codes, N / P | yes / yes | yes / yes | yes / yes | powerup |
-| Mismatch: codes N / P over 16 samples | 0010 to 1001 / 1000 to 1010 | 0001 (defective) to 1001 / 1001 to 1011 | 0011 to 1000 / 0110 to 1010 | mismatch |
-| Mismatch: samples that catch 50 fC within 5 ns, N / P | 15 / 0 | 1 / 0 | 13 / 2 | mismatch |
-| Mismatch: latency range of the caught samples, N (ns) | 3.91 to 4.83 | 4.90 | 3.23 to 4.83 | mismatch |
+| Mismatch: codes N / P over 16 samples | 0110 to 1011 / 1001 to 1010 | 0011 to 1011 / 1001 to 1011 | 0111 to 1011 / 1000 to 1001 | mismatch |
+| Mismatch: N codes over 48 samples, all valid | | 0011 to 1100 | | mismatch |
+| Mismatch: samples that catch 50 fC within 5 ns, N / P | 16 / 0 | 2 / 0 | 15 / 2 | mismatch |
+| Mismatch: latency range of the caught samples, N (ns) | 3.65 to 4.83 | 4.25 to 4.72 | 3.40 to 4.75 | mismatch |
 
 The drift bench searches at 27 C and 1.80 V with the process models of each
 corner, then loads that code at -40 C and 105 C (1.80 V) and at 1.62 V and
@@ -82,15 +83,15 @@ schematics at each corner.
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|
-| Code searched at 27 C and 1.80 V, N / P | 0110 / 1001 | 0110 / 1001 | 0110 / 1010 | 0110 / 1010 | 0110 / 1001 | 0110 / 1001 |
+| Code searched at 27 C and 1.80 V, N / P | 1001 / 1001 | 1001 / 1001 | 1001 / 1010 | 1001 / 1010 | 1001 / 1001 | 1001 / 1001 |
 | Ends of four that hold and catch 50 fC within 5 ns, N / P | 3 / 0 | 4 / 4 | 1 / 0 | 4 / 4 | 4 / 0 | 4 / 4 |
-| Slowest latency over the ends, N / P (ns) | 7.40 / 10.13 | 2.58 / 3.69 | 9.25 / 9.79 | 3.75 / 3.95 | 4.61 / 6.86 | 1.45 / 2.49 |
+| Slowest latency over the ends, N / P (ns) | 6.13 / 9.98 | 2.64 / 3.69 | 15.66 / 9.79 | 3.77 / 3.95 | 4.70 / 6.86 | 1.45 / 2.49 |
 
 The drawn cells are listed below, from `signoff run signoff/sense.toml`.
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
-| sense_n | 51.8 x 67.1 | 3502 | clean | match |
+| sense_n | 51.8 x 80.7 | 4209 | clean | match |
 | sense_p | 86.9 x 68.1 | 5960 | clean | match |
 
 The extracted sensors search to the same codes as the schematics, but their
@@ -104,11 +105,19 @@ are 7.4 to 8.4 mV on the N-sensor and mostly 6.3 to 7.5 mV on the P-sensor
 signoff/tbics.toml thresholds` on the extraction, tt) lies within 2.5 mV of
 the schematic's. The trip at a fixed code moves by 7 to 13 mV from -40 to
 105 C on the schematic, and at the landing codes of the drawn sensors by
-14.1 mV (N 0110) and 6.8 mV (P 1001) (`signoff sim signoff/tbics.toml
-thresholds`, tt, extracted). The design notes hold the whole table. The hold
+14.4 mV (N 1001) and 6.8 mV (P 1001) (`make datasheet-plots`, thresholds
+bench at tt, extracted). The design notes hold the whole table. The hold
 bench with the codes of the 16 mismatch samples at tt held on both drawn
-sensors in every sample, with codes N 0010 to 1001 and P 1000 to 1010
+sensors in every sample, with codes N 0110 to 1011 and P 1001 to 1010
 (`make window-hold`, extracted).
+
+The N-sensor's reference diode sits on a poly chain that lifts every N trip
+by three trim steps, so the nominal N search lands on 1000 to 1010 at tt,
+ss, ff and 16 crossings (restart_search bench, `make restart-crossings`).
+At least seven codes stay below the nominal landing for a mismatch sample
+and its back-off, and at least four above it. All 48 samples of the
+mismatch row at ss, 1.62 V and -40 C get a valid N code, from 0011 to 1100
+(CI run).
 
 ![sense_n](doc/sense_n_layout.png) ![sense_p](doc/sense_p_layout.png)
 
@@ -163,21 +172,21 @@ Every row that is not met, and every part that is not built yet, stands in
 | 50 fC detected with the searched code, every corner, N | not met on the extraction at ss (59 fC) |
 | 50 fC detected with the searched code, every corner, P | not met on the extraction (56 to 109 fC) |
 | Non-detect for 1 us of 50 MHz activity, N and P | met (extracted) |
-| Latency at most 2 ns, N | not met (4.69 / none / 4.69 ns at tt / ss / ff extracted; 2.04 ns at ss on the schematic) |
-| Latency at most 2 ns, P | not met (no flag within 5 ns extracted; 2.90 to 4.12 ns on the schematic) |
+| Latency at most 2 ns, N | not met (4.74 / none / 4.50 ns at tt / ss / ff extracted; 2.05 ns at ss on the schematic) |
+| Latency at most 2 ns, P | not met (no flag within 5 ns extracted; 2.89 to 4.12 ns on the schematic) |
 | Code searched at 27 C and 1.80 V holds and catches 50 fC within 5 ns at -40 C, 105 C, 1.62 V and 1.98 V, N | not met on the extraction (3 / 1 / 4 ends at tt / ss / ff, CI run), met on the schematic |
 | The same, P | not met on the extraction (no end at any corner, CI run), met on the schematic |
-| Every mismatch sample gets a valid code, N | not met: an N sample at ss can end defective; sample 6 of 16 at ss, 1.62 V, -40 C searches to N 0001 and is reported defective, because the N trim range runs out there (extracted, CI run) |
+| Every mismatch sample gets a valid code, N | met (extracted; 16 samples at each corner and 48 at ss) |
 | Every mismatch sample gets a valid code, P | met (extracted) |
-| Every mismatch sample detects 50 fC, N | not met (29 of 48 samples, extracted) |
+| Every mismatch sample detects 50 fC, N | not met (33 of 48 samples, extracted) |
 | Every mismatch sample detects 50 fC, P | not met (2 of 48 samples, extracted) |
 | Injected test charge within 20 % of 40 fC, N and P, at both supply ends | met (schematic injectors beside the drawn sensors) |
-| Quiescent current at most 5 uA | met (4.98 uA, extracted sensors) |
+| Quiescent current at most 5 uA | met (4.99 uA, extracted sensors) |
 | Bias and injector reference start-up from a supply ramp, injector reference phase margin | met (schematic) |
 | Bias restart after power-downs of 20 and 200 us and from a held zero-current state, with the search's codes after the return | met at tt, ss and ff and at 16 crossings (restart and restart_search benches, schematic bias); 90 % of the current within 1 us of each return, held zero state left within 19 us |
 | Drawn sensors, DRC and LVS | met |
 | Drawn sensors, 50 fC in the block bench | not met (N at ss, P everywhere) |
-| Area of the pair at most 1200 um2 (own goal) | not met (9462 um2) |
+| Area of the pair at most 1200 um2 (own goal) | not met (10170 um2) |
 | Model agreement within 20 % | not built (the model exists with design-target figures, its characterisation bench does not) |
 | Trim search bench around the model | met (41 cases, 0 failures) |
 | Reset test | met (0 unknown outputs) |
