@@ -153,6 +153,12 @@ are from the schematic unless a note says otherwise.
        the first transient and are not seen from the next one.
      - They are kept in variables (``set``), as the injector noise bench
        does.
+   * - ``make datasheet-plots`` stopped after its first ``signoff sim``, so
+       the waveform run and the drawing did not follow.
+     - ``signoff sim`` exits non-zero while a row of its benches is missed,
+       and the detect rows are missed at ss.
+     - Not mended in the target. The waveform run and the drawing script
+       were run by hand after it, as the target lists them.
    * - The N latency at tt moved from 4.49 to 4.69 ns in the CI run that
        followed the bias's new start-up, with the same codes, gate offsets
        and smallest caught charge.
@@ -160,8 +166,9 @@ are from the schematic unless a note says otherwise.
        deck gives 4.688 ns on the previous bias and 4.687 ns on the new one
        (hand runs of the tt deck with the sign-off start-up file), and the
        bias nodes do not move during the strike.
-     - None in the bench yet. The documents give 4.69 ns, the figure that
-       both step limits reach on the new bias.
+     - None in the bench yet. The documents give the CI run's figure, which
+       is 4.74 ns at tt since the source chain of section 7, against
+       4.72 ns with steps of at most 2 ns.
 
 1.3 Bias and injectors
 ----------------------
@@ -229,8 +236,8 @@ are from the schematic unless a note says otherwise.
        so the fixed-seed draws of the sensors changed. The new set holds a
        sample whose N latch sits about four codes more sensitive than the
        nominal part, and the N trim range has no code left for it at ss.
-     - Not mended here. The row stands in ``signoff/pending`` until the N
-       trim range is widened.
+     - The N reference diode's source chain moves every N landing three
+       codes toward 1111 (section 7), and every sample gets a valid code.
    * - The restart bench's first cut judged each run against its own final
        current, so a bias left at zero current passed. The planted fault
        with XP14's gate on gate_n showed it.
